@@ -1,0 +1,1 @@
+"""Period measurement and production trim of the KATRO oscillator."""

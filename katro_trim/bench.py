@@ -1,0 +1,159 @@
+"""Command benches and post scripts of the signoff configuration."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import law, macro, period, procedure, waveform
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+DRIFT_VDD = (1.4, 1.8, 1.98)
+DRIFT_TEMP = (0.0, 27.0, 70.0)
+OSC_WINDOW = (12e-6, 25e-6)
+STARTUP_RAMP = 10e-6
+STARTUP_STOP = 45e-6
+STARTUP_LOW_VDD = 1.4
+SETTLE_BAND = 0.02
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def work_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def trimmed_part(folder):
+    def measure(code):
+        clock = macro.run(code, TRIM_VDD, TRIM_TEMP, folder / f"trim_code{code:02d}")
+        if not clock.oscillates:
+            raise macro.SimulationError(f"no whole clock at code {code}, 1.8 V, 27 C")
+        return clock.period
+
+    return procedure.trim(measure)
+
+
+def trim_bench():
+    result = trimmed_part(work_folder())
+    figure("f_trimmed_mhz", result.frequency / 1e6)
+    figure("code", result.code)
+    figure("f_mid_mhz", result.mid_frequency / 1e6)
+    figure("error_before_trim_pct", result.error_before_trim_pct())
+
+
+def drift_bench():
+    folder = work_folder()
+    result = trimmed_part(folder)
+    frequency = {}
+    for vdd in DRIFT_VDD:
+        for temp in DRIFT_TEMP:
+            if vdd == TRIM_VDD and temp == TRIM_TEMP:
+                frequency[vdd, temp] = result.frequency
+                continue
+            clock = macro.run(result.code, vdd, temp, folder / f"drift_{vdd:g}v_{temp:g}c")
+            if not clock.oscillates:
+                raise macro.SimulationError(f"no whole clock at {vdd} V, {temp} C")
+            frequency[vdd, temp] = clock.frequency
+
+    for (vdd, temp), value in frequency.items():
+        figure(f"f_{vdd:g}v_{temp:g}c_mhz".replace(".", "p"), value / 1e6)
+    error, pushing = drift_figures(frequency)
+    figure("code", result.code)
+    figure("error_pct", error)
+    figure("pushing_pct_per_v", pushing)
+
+
+def drift_figures(frequency):
+    """Largest absolute error from 1 MHz, and largest supply pushing over the temperatures.
+
+    frequency maps (vdd, temp) to hertz and must hold every drift point.
+    """
+    missing = [(vdd, temp) for vdd in DRIFT_VDD for temp in DRIFT_TEMP if (vdd, temp) not in frequency]
+    if missing:
+        raise period.MeasurementError(f"drift points missing: {missing}")
+    error = max(abs(value / procedure.TARGET_HZ - 1) * 100 for value in frequency.values())
+    span = DRIFT_VDD[-1] - DRIFT_VDD[0]
+    pushing = max(
+        abs(frequency[DRIFT_VDD[-1], temp] - frequency[DRIFT_VDD[0], temp]) / frequency[TRIM_VDD, temp] / span * 100
+        for temp in DRIFT_TEMP
+    )
+    return error, pushing
+
+
+def corner_vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SystemExit("SIGNOFF_VDD is not set to a number") from None
+
+
+def osc_post():
+    folder = work_folder()
+    vdd = corner_vdd()
+    runs = []
+    for name in ("osc_first.txt", "osc_second.txt"):
+        path = folder / name
+        if name == "osc_second.txt" and not path.exists():
+            continue
+        data = waveform.load(path, stop=OSC_WINDOW[1])
+        code = int(round(float(np.median(data["v(ncode)"]))))
+        clock = period.measure(data["time"], data["v(clk)"], vdd, start=OSC_WINDOW[0], stop=OSC_WINDOW[1])
+        runs.append((code, clock))
+
+    code, clock = runs[0]
+    figure("oscillates", 1 if all(run.oscillates for _, run in runs) else 0)
+    if not clock.oscillates:
+        return
+    figure("f_mhz", clock.frequency / 1e6)
+    figure("duty_pct", clock.duty * 100)
+    if len(runs) == 2 and runs[1][1].oscillates:
+        (first_code, first), (second_code, second) = runs
+        figure(f"f_code{second_code}_mhz", second.frequency / 1e6)
+        margin = law.margin_codes((first_code, first.period), (second_code, second.period),
+                                  1 / procedure.TARGET_HZ, procedure.B_NOMINAL)
+        figure("margin_codes", margin)
+
+
+def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=5):
+    """Time after t0 from which every period lies within band of the final frequency."""
+    rises = period.crossings(time, value, vdd / 2, "rise")
+    rises = rises[rises > t0]
+    if rises.size < last + 2:
+        raise period.MeasurementError(f"only {rises.size} rising edges after t0")
+    periods = np.diff(rises)
+    final = 1 / np.mean(periods[-last:])
+    inside = np.abs(1 / periods / final - 1) <= band
+    outside = np.nonzero(~inside)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return rises[first] - t0, final
+
+
+def startup_post():
+    vdd = corner_vdd()
+    data = waveform.load(work_folder() / "startup.txt", stop=STARTUP_STOP)
+    t0 = STARTUP_RAMP * STARTUP_LOW_VDD / vdd
+    settle, final = settle_time(data["time"], data["v(clk)"], vdd, t0)
+    figure("settle_us", settle * 1e6)
+    figure("f_final_mhz", final / 1e6)
+
+
+BENCHES = {"trim": trim_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m katro_trim.bench {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

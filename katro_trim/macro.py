@@ -1,0 +1,97 @@
+"""Transient runs of the whole macro in ngspice, for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import period, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_NETLIST = ROOT / "netlist" / "katro.spice"
+
+RAMP_US = 2.0
+STOP_US = 20.0
+WINDOW_US = 10.0
+LOAD_FF = 20.0
+TRIM_OHMS = 10e3
+SUPPLY_OHMS = 10.0
+RUN_SECONDS = 1800
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+def top_subcircuit():
+    """The top netlist without its includes, whose cells signoff supplies in $SIGNOFF_NETLIST."""
+    lines = TOP_NETLIST.read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def trim_bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} lies outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def deck(code, vdd, temp, header, netlist, stop_us=STOP_US):
+    bits = trim_bits(code)
+    trim = "\n".join(
+        f"vtrim{bit} trim{bit}_source 0 {vdd * value:g}\nrtrim{bit} trim{bit}_source trim{bit} {TRIM_OHMS:g}"
+        for bit, value in enumerate(bits)
+    )
+    return f"""katro macro, code {code}, {vdd:g} V, {temp:g} C
+.include {header}
+.temp {temp:g}
+.include {netlist}
+{top_subcircuit()}
+
+xkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk katro
+vsupply supply 0 pwl 0 0 {RAMP_US:g}u {vdd:g}
+rsupply supply vdd {SUPPLY_OHMS:g}
+vground vss 0 0
+{trim}
+cload clk 0 {LOAD_FF:g}f
+
+.save v(clk) i(vsupply)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop_us:g}u 0 2n
+wrdata clk.txt v(clk)
+.endc
+.end
+"""
+
+
+def run(code, vdd, temp, folder, header=None, netlist=None):
+    """Simulate the macro and return its clock over the measurement window."""
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck(code, vdd, temp, header, netlist))
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", "run.log", "run.sp"],
+            cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder}: ngspice ran past {RUN_SECONDS} s") from None
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    if result.returncode != 0 or ERROR.search(log):
+        raise SimulationError(f"{folder}: ngspice failed (exit {result.returncode}), see run.log")
+
+    data = waveform.load(folder / "clk.txt", stop=STOP_US * 1e-6)
+    return period.measure(data["time"], data["v(clk)"], vdd, start=(STOP_US - WINDOW_US) * 1e-6)

@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from conftest import square, write_wrdata
+from katro_trim import bench, period
+
+
+def chirp(periods, duty=0.5, vdd=1.8, step=1e-9, start=1e-6):
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.arange(0.0, edges[-1] + 2e-6, step)
+    value = np.zeros_like(time)
+    for begin, length in zip(edges[:-1], periods):
+        value[(time >= begin) & (time < begin + duty * length)] = vdd
+    return time, value, edges
+
+
+def test_settle_time_starts_at_first_period_inside_the_band():
+    periods = [2e-6, 1.5e-6, 1.05e-6, 1.021e-6] + [1e-6] * 10
+    time, value, edges = chirp(periods)
+    settle, final = bench.settle_time(time, value, 1.8, t0=0.5e-6)
+    assert final == pytest.approx(1e6, rel=1e-3)
+    assert settle == pytest.approx(edges[4] - 0.5e-6, abs=2e-9)
+
+
+def test_settle_time_counts_a_late_excursion():
+    periods = [1e-6] * 4 + [1.03e-6] + [1e-6] * 8
+    time, value, edges = chirp(periods)
+    settle, _ = bench.settle_time(time, value, 1.8, t0=0.5e-6)
+    assert settle == pytest.approx(edges[5] - 0.5e-6, abs=2e-9)
+
+
+def test_settle_time_without_clock_fails():
+    time = np.linspace(0, 45e-6, 1000)
+    with pytest.raises(period.MeasurementError):
+        bench.settle_time(time, np.zeros_like(time), 1.8, t0=7.8e-6)
+
+
+def drift_points(errors):
+    return {point: 1e6 * (1 + error / 100) for point, error in errors.items()}
+
+
+def test_drift_error_takes_the_largest_magnitude_in_either_order():
+    points = [(vdd, temp) for vdd in bench.DRIFT_VDD for temp in bench.DRIFT_TEMP]
+    errors = {point: 0.5 for point in points}
+    errors[1.4, 70.0] = -6.0
+    errors[1.98, 0.0] = 3.0
+    forward = bench.drift_figures(drift_points(errors))
+    backward = bench.drift_figures(drift_points(dict(reversed(list(errors.items())))))
+    assert forward[0] == pytest.approx(6.0)
+    assert backward[0] == pytest.approx(6.0)
+
+
+def test_pushing_takes_the_worst_temperature():
+    points = [(vdd, temp) for vdd in bench.DRIFT_VDD for temp in bench.DRIFT_TEMP]
+    errors = {point: 0.0 for point in points}
+    errors[1.98, 27.0] = 0.29
+    errors[1.98, 0.0] = -0.58
+    _, pushing = bench.drift_figures(drift_points(errors))
+    assert pushing == pytest.approx(1.0, rel=1e-6)
+
+
+def test_drift_with_a_point_missing_fails():
+    with pytest.raises(period.MeasurementError):
+        bench.drift_figures({(1.8, 27.0): 1e6})
+
+
+def osc_file(path, true_period, code, duty=0.5):
+    time, value = square(true_period, duty, stop=25e-6)
+    return write_wrdata(path, time, **{"v(clk)": value, "v(ncode)": np.full_like(time, float(code))})
+
+
+def test_osc_post_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    osc_file(tmp_path / "osc_first.txt", 1.0e-6, 32, duty=0.45)
+    osc_file(tmp_path / "osc_second.txt", 0.75e-6, 63)
+    bench.osc_post()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["oscillates"]) == 1
+    assert float(figures["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["duty_pct"]) == pytest.approx(45.0, abs=0.5)
+    assert "margin_codes" in figures
+
+
+def test_osc_post_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["osc"]) == 1
