@@ -1,0 +1,24 @@
+.subckt katro_ramp vdd vss ichg idis up upb vcap
+
+* timing capacitor
+xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ 1.3 pf start value, sized at integration
+
+* charge steering
+* the on switch stays saturated over most of the ramp, so ichg sits at its
+* source-gate drop in both states.
+xpc vcap upb ichg ichg sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow so ichg clears the top of vcap, short so ichg stays under vdd-0.3 v at ss
+xpd vss up ichg ichg sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xpc so ichg keeps its level when idle
+
+* discharge steering
+xnc vcap upb sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for little channel charge
+xnd vdd up sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xnc
+* xcas takes its gate from ichg, which holds still, so idis keeps one level
+* in both states like ichg does.
+xcas sink ichg idis vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts idis near 0.3 v, between the dac's 0.2 v and the bottom of vcap
+
+* charge compensation
+xdum vcap up vcap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels the channel charge of xnc and the overlap of xpc, width set in the ramp bench
+
+* wire loads
+cw_sink sink vss 1.5f
+.ends katro_ramp

@@ -1,0 +1,76 @@
+.subckt katro_vtoi vdd vss vcap ifold ix
+
+* fold source
+xpd1 ifold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long l for the 1:4 ratio, wide w keeps ifold above 0.2 v at 1.4 v
+xpd2 ifold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second diode unit halves the diode's share of the ratio error
+xpo1 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo2 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo3 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo4 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo5 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo6 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo7 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+xpo8 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output unit, same as the diode units
+
+* v-to-i device
+* draw xn in deep n-well with its p-well tied to src. with the body on vss the
+* gate-source step grows from 48 mv to 107 mv at tt and the swing by 17%.
+xn fold vcap src src sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 80 for weak inversion, short l keeps the gate charge small
+* while vcap ramps, xn's gate capacitance pushes current into src past the
+* channel, which delays ix by about 18 ns per edge. xcomp draws it back out.
+xcomp src vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 ff, trimmed for least ix lag at tt in the vtoi bench
+
+* common-gate device
+xcg ix vss fold fold sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on vss holds fold near 1.0 v, own n-well at fold
+
+* degeneration
+xr1 src r1 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr8 r7 r8 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr9 r8 r9 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr10 r9 r10 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr11 r10 r11 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr12 r11 r12 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr13 r12 r13 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr14 r13 r14 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr15 r14 r15 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr16 r15 r16 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr17 r16 r17 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr18 r17 r18 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr19 r18 r19 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr20 r19 r20 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr21 r20 r21 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr22 r21 r22 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+xr23 r22 vss vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
+
+* wire loads
+cw_fold fold vss 4f
+cw_src src vss 2f
+cw_r1 r1 vss 1.1f
+cw_r2 r2 vss 1.1f
+cw_r3 r3 vss 1.1f
+cw_r4 r4 vss 1.1f
+cw_r5 r5 vss 1.1f
+cw_r6 r6 vss 1.1f
+cw_r7 r7 vss 1.1f
+cw_r8 r8 vss 1.1f
+cw_r9 r9 vss 1.1f
+cw_r10 r10 vss 1.1f
+cw_r11 r11 vss 1.1f
+cw_r12 r12 vss 1.1f
+cw_r13 r13 vss 1.1f
+cw_r14 r14 vss 1.1f
+cw_r15 r15 vss 1.1f
+cw_r16 r16 vss 1.1f
+cw_r17 r17 vss 1.1f
+cw_r18 r18 vss 1.1f
+cw_r19 r19 vss 1.1f
+cw_r20 r20 vss 1.1f
+cw_r21 r21 vss 1.1f
+cw_r22 r22 vss 1.1f
+.ends katro_vtoi
