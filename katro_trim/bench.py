@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import law, macro, period, procedure, waveform
+from . import jitter, law, macro, period, procedure, waveform
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
@@ -141,7 +141,18 @@ def startup_post():
     figure("f_final_mhz", final / 1e6)
 
 
-BENCHES = {"trim": trim_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post}
+def jitter_bench():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    value, slope, crossings = jitter.estimate(work_folder(), corner_vdd(), header, netlist)
+    for name, (trip, noise, timing) in crossings.items():
+        figure(f"{name}_trip_v", trip)
+        figure(f"{name}_vcap_noise_uv", noise * 1e6)
+        figure(f"{name}_crossing_ps", timing * 1e12)
+    figure("vcap_slope_v_per_us", slope * 1e-6)
+    figure("jitter_pct", value * 100)
+
+
+BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post}
 
 
 def main(argv):
@@ -149,7 +160,8 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m katro_trim.bench {{{'|'.join(BENCHES)}}}")
     try:
         BENCHES[argv[0]]()
-    except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError) as error:
+    except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError,
+            jitter.NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -35,12 +35,14 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def measure(time, value, vdd, start, stop=None, periods=5, swing=0.9):
+def measure(time, value, vdd, start, stop=None, periods=5, swing=0.9, spread=0.25, least_phase=0.1):
     """Measure the last `periods` whole periods between start and stop.
 
     A period runs from one rising crossing of vdd/2 to the next. The clock counts
     as oscillating when the window holds that many periods and every one of them
-    has exactly one falling crossing and a swing of at least `swing` * vdd.
+    has exactly one falling crossing, a swing of at least `swing` * vdd, a length
+    within `spread` of the median, and high and low times of at least
+    `least_phase` of its length. The last two refuse a clock doubled by glitches.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -61,15 +63,20 @@ def measure(time, value, vdd, start, stop=None, periods=5, swing=0.9):
         return Clock(period=float("nan"), duty=float("nan"), oscillates=False, periods=max(rises.size - 1, 0))
 
     edges = rises[-(periods + 1):]
+    lengths = np.diff(edges)
+    typical = np.median(lengths)
     highs = []
-    whole = True
+    whole = bool(np.all(np.abs(lengths / typical - 1) <= spread))
     for begin, end in zip(edges[:-1], edges[1:]):
         fall = falls[(falls > begin) & (falls < end)]
         span = inside & (time >= begin) & (time <= end)
         if fall.size != 1 or np.ptp(value[span]) < swing * vdd:
             whole = False
         if fall.size:
-            highs.append((fall[0] - begin) / (end - begin))
+            high = (fall[0] - begin) / (end - begin)
+            highs.append(high)
+            if not least_phase <= high <= 1 - least_phase:
+                whole = False
     period = float(np.mean(np.diff(edges)))
     duty = float(np.mean(highs)) if highs else float("nan")
     return Clock(period=period, duty=duty, oscillates=whole, periods=periods)

@@ -7,7 +7,7 @@ from . import law
 TARGET_HZ = 1.0e6
 
 # nominal delay term, from the schematic at tt (osc and trim benches)
-B_NOMINAL = 0.10e-6
+B_NOMINAL = 0.104e-6
 
 
 @dataclass

@@ -62,3 +62,21 @@ def test_window_outside_waveform_fails():
     time, value = square(1e-6, 0.5, cycles=4)
     with pytest.raises(period.MeasurementError):
         period.measure(time, value, 1.8, start=10e-6, stop=20e-6)
+
+
+def test_clock_doubled_by_glitches_does_not_oscillate():
+    time, value = square(1e-6, 0.5, cycles=14)
+    phase = np.mod(time - 0.3e-6, 1e-6)
+    glitch = (phase > 3e-9) & (phase < 6e-9) & (time > 0.3e-6)
+    value = np.where(glitch, 0.0, value)
+    clock = period.measure(time, value, 1.8, start=2e-6)
+    assert not clock.oscillates
+
+
+def test_uneven_periods_do_not_oscillate():
+    time, value = square(1e-6, 0.5, cycles=14)
+    late = time > 9e-6
+    slow_time, slow_value = square(2e-6, 0.5, start=9e-6 + 0.3e-6, stop=time[-1])
+    value = np.where(late, np.interp(time, slow_time, slow_value), value)
+    clock = period.measure(time, value, 1.8, start=2e-6)
+    assert not clock.oscillates

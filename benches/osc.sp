@@ -1,0 +1,49 @@
+KATRO osc bench
+.include netlist/katro.spice
+.param code=32
+
+xkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk katro
+cload clk 0 20f
+
+* coin cell with its series resistance, rising in 2 us
+vsupply supply 0 pwl 0 0 2u {vdd}
+rsupply supply vdd 10
+vground vss 0 0
+
+* trim pins from a tie cell, bit k of the code
+vtrim0 trim0_source 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim5 trim5_source 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rtrim0 trim0_source trim0 10k
+rtrim1 trim1_source trim1 10k
+rtrim2 trim2_source trim2 10k
+rtrim3 trim3_source trim3 10k
+rtrim4 trim4_source trim4 10k
+rtrim5 trim5_source trim5 10k
+
+* the code as a voltage, so that the waveform file records it
+vcode ncode 0 {code}
+
+.save v(clk) v(ncode) v(supply) i(vsupply)
+.control
+set wr_singlescale
+set wr_vecnames
+
+tran 1n 25u 0 2n
+let supply_power = -i(vsupply)*v(supply)*1e6
+meas tran power_uw avg supply_power from=12u to=25u
+wrdata osc_first.txt v(clk) v(ncode)
+
+* second code for the margin fit, in the same sample
+let first_code = v(ncode)[0]
+if first_code < 62.5
+  alterparam code=63
+  reset
+  tran 1n 25u 0 2n
+  wrdata osc_second.txt v(clk) v(ncode)
+end
+.endc
+.end

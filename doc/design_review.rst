@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again later from the
+specification and the plan alone. Each finding below is a failing case worked through
+the plan. The table gives its severity, the fix taken in the design or the reason
+for none, and the bench or run that covers it. The status column says what the
+schematic runs of this revision show, and the results table of the README gives
+the figures.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The comparator node can't reach the first logic trip point at 1.4 V. On a PMOS
+       input diode the V-to-I drain is left 0.35 V at ss, 0 C, and taken on the drain
+       itself the node bottoms at 0.43 V at 70 C against a 0.445 V trip point.
+     - blocks
+     - The V-to-I drain is folded. A PMOS source above the largest input feeds it, a
+       PMOS common-gate device holds it near 1 V, and the difference I_x enters the
+       Schmitt trigger at a pin held between 0.3 V and 0.7 V.
+     - osc at ss, the vtoi block bench at 1.4 V, 70 C
+     - see README
+   * - R2
+     - The loop delay is 100 to 170 ns per edge for an unclamped 15 fF node, and it
+       follows vdd, so pushing and drift fail.
+     - blocks
+     - The comparator node is clamped to a small swing around a bias-derived level,
+       with gain after the clamp, and I_o is steered straight into it.
+     - schmitt_delay at the nine drift points, drift, pushing
+     - see README
+   * - R3
+     - Each edge's delay counts twice, so T = 2·C·ΔV/I_chg + 4·t_d.
+     - blocks
+     - The trim law, the drift budget and the procedure use 4·t_d as the term B.
+     - trim, pytest cases of the law
+     - built
+   * - R4
+     - A trim law without the delay term picks code 8 at ff where code 4 is right, and
+       margin_codes overstates the slow-end margin by about four codes.
+     - blocks
+     - The procedure computes the first code with the nominal B, fits A and B to its
+       two measurements and steps by one code at most. margin_codes fits codes 32 and
+       63 of the same sample.
+     - trim_every_corner, mismatch_trim_margin, pytest cases of the law
+     - built
+   * - R5
+     - PMOS mirrors in weak inversion need about 2,700 um² for 0.5%, which loads the
+       bias line with 20 pF, and I_o in the core can't be common-centroid with I_chg
+       in the DAC.
+     - blocks
+     - I_chg, I_o and I_I are unit counts of one NMOS array in the DAC. Blocks pass
+       currents and make their own gate voltages. The budget is σ ≤ 2% at mid code.
+     - mismatch_trim_margin, bias_startup with the DAC as load
+     - see README
+   * - R6
+     - The startup bench can't judge its row inside a 25 us run, and a crossing
+       measure of the supply at 1.4 V can fail silently at ss.
+     - costs margin
+     - The startup deck runs to 45 us, takes t0 from the ramp's equation and the final
+       frequency from the last five periods.
+     - startup
+     - built
+   * - R7
+     - The planned resistor fault is caught only if it is large.
+     - minor
+     - The fault draws R at 0.69 um in place of 0.35 um, which halves it.
+     - the fault entry, with the layout
+     - not built yet
+   * - R8
+     - The jitter estimate counting only R's noise is 2 to 7 times optimistic.
+     - minor
+     - The estimate counts every device that carries threshold current.
+     - jitter
+     - see README
+   * - R9
+     - The pfet source-gate voltages of the plan disagreed with the measured ones.
+     - minor
+     - Corrected to 1.03 to 1.31 V at tt and 1.07 to 1.35 V at ss, 0 C.
+     - none needed
+     - closed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The loop delay budget leaves out the comparator's input mirror. Its gate
+       capacitance over gm adds about 30 ns, and 4·t_d near 24% of T leaves the worst
+       slow sample outside the trim range.
+     - blocks
+     - The mirror's C_gate/gm is counted in t_d, and I_o, the mirror current and its
+       area are sized together.
+     - schmitt_delay, mismatch_trim_margin
+     - see README
+   * - S2
+     - A part whose right code is 32 is measured twice at code 32, and a two-point fit
+       at one code is singular.
+     - blocks
+     - When the two codes lie fewer than four codes apart, B keeps its nominal value
+       and only A is fitted.
+     - pytest case of a part that needs code 32
+     - fixed
+   * - S3
+     - Rows bound to extracted transistors are not tied to the extracted core, and
+       schematic runs would lose the core's wire loads once it is drawn.
+     - blocks
+     - Once the core is drawn, trim and drift run on the top with the extracted core,
+       and the schematic keeps its wire loads, updated from extraction, in a file that
+       LVS doesn't read.
+     - trim, drift after extraction
+     - not built yet, listed in signoff/pending
+   * - S4
+     - margin_codes as a distance to the nearer end scores a sample outside the range
+       as inside it, and a signed error_pct passes a one-sided limit when negative.
+     - blocks
+     - margin_codes is min(code, 63 − code) of the unclamped fitted code, negative
+       outside the range. error_pct is the largest absolute error.
+     - pytest cases of margin_codes and drift_figures
+     - fixed

@@ -1,0 +1,177 @@
+"""Period jitter estimated from .noise.
+
+ngspice's devices are silent in a transient and it has no periodic noise
+analysis, so this is an estimate. The comparator decides when I_x crosses
+I_I (upper trip) or I_I + I_o (lower trip). Every device that carries those
+currents adds its noise at the comparator node. A deck without the latch sums
+ix, ii and io into one node, as the comparator does, and terminates it in a
+noiseless sense resistor, so .noise gives that node's current noise. It is
+integrated over the comparator's noise bandwidth 1/(2*t_d), referred to vcap
+through the V-to-I's transconductance, and divided by the vcap slope of the
+running macro. The two trips of a period are independent.
+"""
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from . import macro, period, waveform
+
+CODE = 32
+SENSE_OHMS = 10e3
+NODE_LEVEL = 0.5
+LOOP_DELAY = 25e-9
+SWEEP = (0.3, 1.3, 2e-3)
+
+
+class NoiseError(RuntimeError):
+    """A noise estimate whose runs or results can't be used."""
+
+
+def rms(frequency, density, upper=None):
+    """RMS of a one-sided noise density over its frequency points, up to `upper`."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("the noise spectrum needs two or more rising frequency points")
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("the noise spectrum holds negative or non-finite densities")
+    if upper is not None:
+        if upper <= frequency[0]:
+            raise NoiseError(f"bandwidth {upper:g} Hz lies below the spectrum")
+        inside = frequency < upper
+        edge = np.interp(upper, frequency, density)
+        frequency = np.append(frequency[inside], upper)
+        density = np.append(density[inside], edge)
+    return math.sqrt(trapezoid(density ** 2, frequency))
+
+
+def period_jitter(crossing_rms, period):
+    """Relative rms period jitter from the rms timing errors of independent crossings."""
+    if not period > 0 or any(not value >= 0 for value in crossing_rms):
+        raise NoiseError(f"period {period!r} and timing errors {crossing_rms!r} must be positive")
+    return math.sqrt(sum(value ** 2 for value in crossing_rms)) / period
+
+
+def summing_deck(vdd, header, netlist, with_io, analysis):
+    trim = " ".join("vdd" if value else "vss" for value in macro.trim_bits(CODE))
+    io_target = "a" if with_io else "vdd"
+    return f"""katro comparator node current noise
+.include {header}
+.include {netlist}
+
+xb vdd vss iref katro_bias
+xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 katro_dac
+xv vdd vss vcap ifold a katro_vtoi
+
+* the currents that meet at the comparator node
+vii a ii 0
+vio {io_target} io 0
+rsense a level {SENSE_OHMS:g} noisy=0
+vlevel level 0 {NODE_LEVEL:g}
+
+* the ramp's and the schmitt's bias currents, parked on the rails
+vichg ichg vss 0
+vidis vdd idis 0
+vib1 vdd ib1 0
+vib2 vdd ib2 0
+
+vsupply vdd 0 {vdd:g}
+vground vss 0 0
+vvcap vcap 0 dc 0.6 ac 1
+
+{analysis}
+.end
+"""
+
+
+def run_deck(text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(macro.SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=macro.RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise macro.SimulationError(f"{folder / name}: ngspice ran past {macro.RUN_SECONDS} s") from None
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0 or macro.ERROR.search(text):
+        raise macro.SimulationError(f"{folder / name}: ngspice failed (exit {result.returncode})")
+    return text
+
+
+def trip(folder, vdd, header, netlist, with_io):
+    """vcap at which the summed current at the comparator node passes zero."""
+    start, stop, step = SWEEP
+    analysis = f""".control
+set wr_singlescale
+set wr_vecnames
+dc vvcap {start:g} {stop:g} {step:g}
+wrdata sweep.txt v(a)
+.endc"""
+    run_deck(summing_deck(vdd, header, netlist, with_io, analysis), folder, "sweep")
+    data = waveform.load(folder / "sweep.txt")
+    vcap, node = data["time"], data["v(a)"]
+    falls = np.nonzero((node[:-1] > NODE_LEVEL) & (node[1:] <= NODE_LEVEL))[0]
+    if falls.size != 1:
+        raise NoiseError(f"the comparator node current passes zero {falls.size} times over the vcap sweep")
+    index = falls[0]
+    share = (node[index] - NODE_LEVEL) / (node[index] - node[index + 1])
+    return float(vcap[index] + share * (vcap[index + 1] - vcap[index]))
+
+
+def vcap_noise(folder, vdd, header, netlist, with_io, vcap):
+    """rms noise at the comparator node over its bandwidth, referred to vcap."""
+    analysis = f""".control
+alter vvcap dc={vcap:.6g}
+set wr_singlescale
+set wr_vecnames
+noise v(a) vvcap dec 20 1k 1g
+setplot noise1
+wrdata spectrum.txt onoise_spectrum inoise_spectrum
+.endc"""
+    run_deck(summing_deck(vdd, header, netlist, with_io, analysis), folder, "noise")
+    data = waveform.load(folder / "spectrum.txt")
+    frequency, output, referred = data["time"], data["onoise_spectrum"], data["inoise_spectrum"]
+    if not (referred[0] > 0 and output[0] > 0):
+        raise NoiseError("the comparator node has no gain from vcap")
+    gain = output[0] / referred[0]
+    return rms(frequency, output, upper=1 / (2 * LOOP_DELAY)) / gain
+
+
+def vcap_slope(folder, vdd, header, netlist):
+    """Median magnitude of the vcap slope at mid swing, and the period, from one macro transient."""
+    folder.mkdir(parents=True, exist_ok=True)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    deck = macro.deck(CODE, vdd, temp, header, netlist)
+    deck = deck.replace(".save v(clk) i(vsupply)", ".save v(clk) v(xkatro.xcore.vcap)")
+    deck = deck.replace("wrdata clk.txt v(clk)", "wrdata clk.txt v(clk) v(xkatro.xcore.vcap)")
+    run_deck(deck, folder, "run")
+    data = waveform.load(folder / "clk.txt", stop=macro.STOP_US * 1e-6)
+    start = (macro.STOP_US - macro.WINDOW_US) * 1e-6
+    clock = period.measure(data["time"], data["v(clk)"], vdd, start=start)
+    if not clock.oscillates:
+        raise NoiseError(f"the macro does not oscillate at code {CODE}")
+    window = data["time"] > start
+    time, vcap = data["time"][window], data["v(xkatro.xcore.vcap)"][window]
+    slopes = np.abs(np.gradient(vcap, time))
+    middle = np.abs(vcap - (vcap.max() + vcap.min()) / 2) < 0.1 * np.ptp(vcap)
+    if not middle.any():
+        raise NoiseError("vcap has no ramp in the window")
+    return float(np.median(slopes[middle])), clock.period
+
+
+def estimate(folder, vdd, header, netlist):
+    slope, clock_period = vcap_slope(folder / "transient", vdd, header, netlist)
+    crossings = {}
+    for name, with_io in (("upper", False), ("lower", True)):
+        where = trip(folder / f"{name}_sweep", vdd, header, netlist, with_io)
+        noise = vcap_noise(folder / f"{name}_noise", vdd, header, netlist, with_io, where)
+        crossings[name] = (where, noise, noise / slope)
+    jitter = period_jitter([timing for _, _, timing in crossings.values()], clock_period)
+    return jitter, slope, crossings

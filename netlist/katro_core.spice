@@ -1,0 +1,15 @@
+.include katro_ramp.spice
+.include katro_vtoi.spice
+.include katro_schmitt.spice
+
+.subckt katro_core vdd vss ichg idis io ii ifold ib1 ib2 clk
+xramp vdd vss ichg idis up upb vcap katro_ramp
+xvtoi vdd vss vcap ifold ix katro_vtoi
+xschmitt vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt
+
+* wire loads between the three blocks, until the core is drawn
+cw_vcap vcap vss 3f
+cw_ix ix vss 2.5f
+cw_up up vss 4f
+cw_upb upb vss 4f
+.ends katro_core

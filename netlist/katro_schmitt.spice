@@ -1,0 +1,68 @@
+.subckt katro_schmitt vdd vss ix io ii ib1 ib2 up upb clk
+
+* ix is the comparator node itself. the ii units and, while up is low, the io
+* units sink from it, so the thresholds are i_i and i_i + i_o of the dac array.
+
+* threshold base
+* ii reaches ix through a common-gate device, which passes i_i unchanged and
+* keeps the unit drain's capacitance off ix.
+xnci ix vf ii vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, so ii sits near 0.3 v at ff, above the 0.2 v compliance
+
+* switching pair on the io tail
+xnpa ix ga io vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and drain on ix, tail stays above 0.3 v
+xnpv vdd gv io vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xnpa
+
+* clamp reference, vr is the clamp centre and vf the follower gate
+xpb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib1
+xpr vf ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 0.24 uA
+xnfr vf vf vr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, vf at most 1.31 v (ss, 0 c)
+xndr vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xnda
+* the limited inverters draw their charge from vf, so vf is held by a mim cap
+xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the switching dip under 50 mV
+
+* class ab clamp on ix
+xnfa vdd vf ix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half xnfr, 120 nA quiescent
+xnda ix ix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half xndr
+
+* first gain stage into the clamped node b
+xpb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib2
+xpl1a b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
+xpl1b b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
+xng b ix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four xnda, carries the 0.48 uA load at the clamp centre
+xnfb vdd vf b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xnfr, 60 nA quiescent
+xndb b b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xndr
+
+* second gain stage, full swing c
+xpl2 c ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of w/l, 0.96 uA
+xnh c b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen xndb, carries the 0.96 uA load at the clamp centre
+
+* logic, n1 in antiphase with up
+xinc_n n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on c
+xinc_p n1 c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xin1_n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xin1_p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xiup_n up n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 5 fF of ramp switches
+xiup_p up n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+xiub_n upb n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 5 fF of ramp switches
+xiub_p upb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+xick_n clk n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 20 fF output load
+xick_p clk n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
+
+* pair gates swing 0 to vf, so the tail stays near ix. ga is driven from gv, so gv
+* rises before ga falls and the tail never floats while i_o leaves ix.
+xigv_n gv n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
+xigv_p gv n1 vf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
+xiga_n ga gv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
+xiga_p ga gv vf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
+
+* estimated wire loads
+cw_b b vss 2f
+cw_c c vss 2f
+cw_n1 n1 vss 3f
+cw_n2 n2 vss 2f
+cw_ga ga vss 2f
+cw_gv gv vss 2f
+cw_vf vf vss 2f
+cw_vr vr vss 1.5f
+
+.ends katro_schmitt
