@@ -1,14 +1,9 @@
 """Period jitter estimated from .noise.
 
 ngspice's devices are silent in a transient and it has no periodic noise
-analysis, so this is an estimate. The comparator decides when I_x crosses
-I_I (upper trip) or I_I + I_o (lower trip). Every device that carries those
-currents adds its noise at the comparator node. A deck without the latch sums
-ix, ii and io into one node, as the comparator does, and terminates it in a
-noiseless sense resistor, so .noise gives that node's current noise. It is
-integrated over the comparator's noise bandwidth 1/(2*t_d), referred to vcap
-through the V-to-I's transconductance, and divided by the vcap slope of the
-running macro. The two trips of a period are independent.
+analysis, so this is an estimate. The latch has two operating points near its
+trips, so the noise is taken in a deck without it, where ix, ii and io meet at
+one node ended by a noiseless sense resistor, as they meet at the comparator.
 """
 
 import math
@@ -25,7 +20,7 @@ CODE = 32
 SENSE_OHMS = 10e3
 NODE_LEVEL = 0.5
 LOOP_DELAY = 25e-9
-SWEEP = (0.3, 1.3, 2e-3)
+SWEEP = (0.4, 1.1, 20e-6)
 
 
 class NoiseError(RuntimeError):
@@ -57,7 +52,7 @@ def period_jitter(crossing_rms, period):
     return math.sqrt(sum(value ** 2 for value in crossing_rms)) / period
 
 
-def summing_deck(vdd, header, netlist, with_io, analysis):
+def summing_deck(vdd, header, netlist, with_io, analysis, vcap_source="dc 0.6 ac 1"):
     trim = " ".join("vdd" if value else "vss" for value in macro.trim_bits(CODE))
     io_target = "a" if with_io else "vdd"
     return f"""katro comparator node current noise
@@ -82,7 +77,7 @@ vib2 vdd ib2 0
 
 vsupply vdd 0 {vdd:g}
 vground vss 0 0
-vvcap vcap 0 dc 0.6 ac 1
+vvcap vcap 0 {vcap_source}
 
 {analysis}
 .end
@@ -106,20 +101,28 @@ def run_deck(text, folder, name):
 
 
 def trip(folder, vdd, header, netlist, with_io):
-    """vcap at which the summed current at the comparator node passes zero."""
-    start, stop, step = SWEEP
-    analysis = f""".control
+    """vcap at which the summed current at the comparator node passes zero.
+
+    The node has no latch, so a slow ramp of vcap reads it as a DC sweep would,
+    from one operating point instead of gmin stepping at every point.
+    """
+    start, stop, duration = SWEEP
+    settle = 2e-6
+    analysis = f""".save v(a) v(vcap)
+.control
 set wr_singlescale
 set wr_vecnames
-dc vvcap {start:g} {stop:g} {step:g}
-wrdata sweep.txt v(a)
+tran 10n {settle + duration:g} 0 20n
+wrdata sweep.txt v(vcap) v(a)
 .endc"""
-    run_deck(summing_deck(vdd, header, netlist, with_io, analysis), folder, "sweep")
-    data = waveform.load(folder / "sweep.txt")
-    vcap, node = data["time"], data["v(a)"]
+    source = f"pwl 0 {start:g} {settle:g} {start:g} {settle + duration:g} {stop:g}"
+    run_deck(summing_deck(vdd, header, netlist, with_io, analysis, source), folder, "sweep")
+    data = waveform.load(folder / "sweep.txt", stop=settle + duration)
+    ramp = data["time"] > settle
+    vcap, node = data["v(vcap)"][ramp], data["v(a)"][ramp]
     falls = np.nonzero((node[:-1] > NODE_LEVEL) & (node[1:] <= NODE_LEVEL))[0]
     if falls.size != 1:
-        raise NoiseError(f"the comparator node current passes zero {falls.size} times over the vcap sweep")
+        raise NoiseError(f"the comparator node current passes zero {falls.size} times over the vcap ramp")
     index = falls[0]
     share = (node[index] - NODE_LEVEL) / (node[index] - node[index + 1])
     return float(vcap[index] + share * (vcap[index + 1] - vcap[index]))
@@ -136,8 +139,8 @@ setplot noise1
 wrdata spectrum.txt onoise_spectrum inoise_spectrum
 .endc"""
     run_deck(summing_deck(vdd, header, netlist, with_io, analysis), folder, "noise")
-    data = waveform.load(folder / "spectrum.txt")
-    frequency, output, referred = data["time"], data["onoise_spectrum"], data["inoise_spectrum"]
+    data = waveform.load(folder / "spectrum.txt", stop=1e9, scale="frequency")
+    frequency, output, referred = data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"]
     if not (referred[0] > 0 and output[0] > 0):
         raise NoiseError("the comparator node has no gain from vcap")
     gain = output[0] / referred[0]

@@ -13,11 +13,12 @@ class WaveformError(ValueError):
 MIN_POINTS = 16
 
 
-def load(path, stop=None):
+def load(path, stop=None, scale="time"):
     """Return the columns of a wrdata file as a dict of arrays keyed by vector name.
 
-    stop is the time at which the simulation was meant to end; a file whose last
-    point falls short of it was cut off and is refused.
+    scale names the first column (time, v-sweep, frequency). stop is where the
+    scale was meant to end; a file whose last point falls short of it was cut off
+    and is refused.
     """
     path = Path(path)
     if not path.is_file():
@@ -30,8 +31,8 @@ def load(path, stop=None):
     lines = text.splitlines()
 
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise WaveformError(f"{path}: first line is not a 'time ...' vector header")
+    if len(names) < 2 or names[0] != scale:
+        raise WaveformError(f"{path}: first line is not a '{scale} ...' vector header")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -51,10 +52,10 @@ def load(path, stop=None):
     if len(rows) < MIN_POINTS:
         raise WaveformError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
     data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
-    if stop is not None and time[-1] < stop * (1 - 1e-6):
-        raise WaveformError(f"{path}: waveform ends at {time[-1]:.6g} s, expected {stop:.6g} s")
+    axis = data[:, 0]
+    if np.any(np.diff(axis) < 0):
+        raise WaveformError(f"{path}: {scale} runs backwards")
+    if stop is not None and axis[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"{path}: {scale} ends at {axis[-1]:.6g}, expected {stop:.6g}")
 
     return {name: data[:, index] for index, name in enumerate(names)}

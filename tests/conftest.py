@@ -23,8 +23,8 @@ def square(period, duty, vdd=1.8, stop=None, cycles=12, edge=2e-9, step=1e-9, st
     return time, value
 
 
-def write_wrdata(path, time, **columns):
-    names = ["time"] + list(columns)
+def write_wrdata(path, time, scale="time", **columns):
+    names = [scale] + list(columns)
     with open(path, "w") as handle:
         handle.write(" ".join(f"{name:<18}" for name in names) + "\n")
         for index, moment in enumerate(time):

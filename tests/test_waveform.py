@@ -33,7 +33,7 @@ def test_empty_file_fails(tmp_path):
 def test_run_cut_short_fails(tmp_path):
     time, value = square(1e-6, 0.5, cycles=3)
     path = write_wrdata(tmp_path / "clk.txt", time, **{"v(clk)": value})
-    with pytest.raises(waveform.WaveformError, match="ends at"):
+    with pytest.raises(waveform.WaveformError, match="time ends at"):
         waveform.load(path, stop=2 * time[-1])
 
 
@@ -43,4 +43,13 @@ def test_time_running_backwards_fails(tmp_path):
     time[40], time[41] = time[41], time[40]
     path = write_wrdata(tmp_path / "clk.txt", time, **{"v(clk)": value})
     with pytest.raises(waveform.WaveformError, match="backwards"):
+        waveform.load(path)
+
+
+def test_other_scale_is_read_by_name(tmp_path):
+    sweep = np.linspace(0.3, 1.3, 51)
+    path = write_wrdata(tmp_path / "sweep.txt", sweep, scale="v-sweep", **{"v(a)": sweep * 2})
+    data = waveform.load(path, stop=1.3, scale="v-sweep")
+    assert np.allclose(data["v(a)"], 2 * data["v-sweep"])
+    with pytest.raises(waveform.WaveformError, match="time"):
         waveform.load(path)
