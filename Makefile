@@ -4,7 +4,7 @@ CONFIG := signoff/katro.toml
 .PHONY: osc test pytest signoff clean
 
 osc:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test: pytest signoff
 
