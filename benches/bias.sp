@@ -72,5 +72,19 @@ echo "ichg_start_us = $&ichg_start_us"
 echo "ibias_ua = $&ibias_ua"
 echo "ichg_ua = $&ichg_ua"
 echo "ibias_sup_ua = $&ibias_sup_ua"
+
+* supply sensitivity, a dc sweep after the start-up run
+* iref_dc_ua must agree with ibias_ua, which shows that the sweep holds the running state
+dc vdd 1.4 1.98 0.02
+let iswept = i(vmref)
+let irlow = iswept[0]
+let irhigh = iswept[length(iswept) - 1]
+meas dc irmid find i(vmref) at=1.8
+let iref_supply_pct = (irhigh - irlow)/irmid*100
+let iref_spread_pct = (vecmax(iswept) - vecmin(iswept))/irmid*100
+let iref_dc_ua = irmid*1e6
+echo "iref_supply_pct = $&iref_supply_pct"
+echo "iref_spread_pct = $&iref_spread_pct"
+echo "iref_dc_ua = $&iref_dc_ua"
 .endc
 .end

@@ -5,25 +5,36 @@ xcore vdd vss iref ng ng katro_bias_core
 * the gate of n1 is brought out as its own pin so that the loop can be broken at it
 .subckt katro_bias_core vdd vss iref ngate ng
 
+* split-length devices
+* every mirror and ratio device is a long lower half under a wide upper half on the same gate.
+* the upper half holds the lower drain a few ut from its source and takes up the supply
+* change, which a single device in weak inversion would pass on through drain-induced barrier lowering.
+
 * pmos ratio pair
-xp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l of 2 keeps it in weak inversion, long against clm
-xp2a ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of eight units, k = 8
-xp2b ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2c ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2d ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2e ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2f ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2g ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
-xp2h ng pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp1 p1x pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l of 2 keeps it in weak inversion, long against clm
+xp1u pg pg p1x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ upper half, 20 times the w/l of p1, short to keep pg light
+xp2a p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of eight units, k = 8
+xp2b p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2c p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2d p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2e p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2f p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2g p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2h p2x pg ps ps sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of k
+xp2u ng pg p2x ps sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ upper half, 10 times the w/l of the eight units
 xrb vdd ps vss sky130_fd_pr__res_high_po_0p35 l=825 $ 0.15 ua from 120 mv across it
 
 * nmos mirror
-xn1 pg ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long against clm, its mismatch moves the current by 1/ln k
-xn2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches n1
+* n1 and n2 have equal lower halves, so their lower drains sit at one voltage whatever vdd is
+xn1 n1x ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long against clm, its mismatch moves the current by 1/ln k
+xn1u pg ngate n1x vss sky130_fd_pr__nfet_01v8 w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ upper half, 96 times the w/l of n1, short to keep ng light for the start-up
+xn2 n2x ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches n1
+xn2u ng ng n2x vss sky130_fd_pr__nfet_01v8 w=36 l=0.75 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches n1u
 
 * output, two units of p1
-xp3a iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of p1
-xp3b iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of p1
+xp3a p3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of p1
+xp3b p3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of p1
+xp3u iref pg p3x vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ upper half, 20 times the w/l of the two units, at l=0.5 the supply error at ss rose by half
 
 * start-up
 * st is kicked up by the supply ramp through the mim capacitor and pulled to vss once the core
@@ -44,6 +55,11 @@ xnboost vdd bst iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 cw_pg pg vss 4f
 cw_ng ng vss 3f
 cw_ps ps vss 2f
+cw_p1x p1x vss 1.5f
+cw_p2x p2x vss 2f
+cw_p3x p3x vss 1.5f
+cw_n1x n1x vss 1.5f
+cw_n2x n2x vss 1.5f
 cw_st st vss 1.5f
 cw_bst bst vss 2f
 .ends katro_bias_core

@@ -1,0 +1,15 @@
+Trimmed frequency low at 1.4 V
+==============================
+
+In the whole signoff run of 11:12 (schematic), the drift row missed at every
+corner, 4.49% at tt, 5.16% at ss and 4.85% at ff against 4%, and supply pushing
+read 7.6 to 11.5 %/V. Over temperature the trimmed frequency moves by about -2.5%
+from 0 to 70 C, close to R's own coefficient, but every corner runs about 4% slow
+at 1.4 V. At tt the slopes of vcap fall by 6.5% and 5.4% from 1.8 to 1.4 V, while
+the swing falls by 2%.
+
+The bias's iref, and with it every DAC current, rose 8.5% from 1.4 to 1.98 V. Unit
+ratios cancel that, but the swing's gate-source step (about 14% of it), the loop
+delay and the DAC's ratio of I_chg to I_o (0.6% lower at 1.4 V) do not scale with
+the current level. The first step taken is a bias whose current holds against the
+supply.
