@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, and again later from the
 specification and the plan alone. Each finding below is a failing case worked through
 the plan. The table gives its severity, the fix taken in the design or the reason
 for none, and the bench or run that covers it. The status column says what the
-schematic runs of this revision show, and the results table of the README gives
-the figures.
+schematic runs of this revision show. The README's results table gives the
+figures and names the run.
 
 Plan review
 -----------
@@ -28,17 +28,19 @@ Plan review
      - blocks
      - The V-to-I drain is folded. A PMOS source above the largest input feeds it, a
        PMOS common-gate device holds it near 1 V, and the difference I_x enters the
-       Schmitt trigger at a pin held between 0.3 V and 0.7 V.
+       Schmitt trigger at a pin held between 0.3 V and 0.7 V. The bias's split-length
+       devices count as one transistor under the stacking rule, since each half keeps
+       at least 0.1 V at 1.4 V, ss, 0 C and 70 C.
      - osc at ss, the vtoi block bench at 1.4 V, 70 C
-     - see README
+     - fixed
    * - R2
      - The loop delay is 100 to 170 ns per edge for an unclamped 15 fF node, and it
        follows vdd, so pushing and drift fail.
      - blocks
      - The comparator node is clamped to a small swing around a bias-derived level,
        with gain after the clamp, and I_o is steered straight into it.
-     - schmitt_delay at the nine drift points, drift, pushing
-     - see README
+     - loop_delay at the nine drift points, drift, pushing
+     - open: t_d is 20 to 34 ns against 25 ns, listed
    * - R3
      - Each edge's delay counts twice, so T = 2·C·ΔV/I_chg + 4·t_d.
      - blocks
@@ -62,7 +64,7 @@ Plan review
      - I_chg, I_o and I_I are unit counts of one NMOS array in the DAC. Blocks pass
        currents and make their own gate voltages. The budget is σ ≤ 2% at mid code.
      - mismatch_trim_margin, bias_startup with the DAC as load
-     - see README
+     - open: the mid-code sigma is 4%, listed
    * - R6
      - The startup bench can't judge its row inside a 25 us run, and a crossing
        measure of the supply at 1.4 V can fail silently at ss.
@@ -82,7 +84,7 @@ Plan review
      - minor
      - The estimate counts every device that carries threshold current.
      - jitter
-     - see README
+     - estimated, 0.46% rms at tt against the stretch goal of 0.1%
    * - R9
      - The pfet source-gate voltages of the plan disagreed with the measured ones.
      - minor
@@ -108,10 +110,11 @@ Second review
        capacitance over gm adds about 30 ns, and 4·t_d near 24% of T leaves the worst
        slow sample outside the trim range.
      - blocks
-     - The mirror's C_gate/gm is counted in t_d, and I_o, the mirror current and its
-       area are sized together.
-     - schmitt_delay, mismatch_trim_margin
-     - see README
+     - The input mirror was removed. I_x enters the comparator node directly, and
+       the thresholds are the DAC's I_I units and I_I + I_o units, so neither a mirror
+       lag nor a mirror gain error remains.
+     - loop_delay, mismatch_trim_margin
+     - open: the input mirror is gone, t_d fell from 46 to 26 ns at tt, listed
    * - S2
      - A part whose right code is 32 is measured twice at code 32, and a two-point fit
        at one code is singular.

@@ -8,8 +8,6 @@ one node ended by a noiseless sense resistor, as they meet at the comparator.
 
 import math
 import os
-import re
-import subprocess
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -84,22 +82,6 @@ vvcap vcap 0 {vcap_source}
 """
 
 
-def run_deck(text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(macro.SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=macro.RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise macro.SimulationError(f"{folder / name}: ngspice ran past {macro.RUN_SECONDS} s") from None
-    log = folder / f"{name}.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or macro.ERROR.search(text):
-        raise macro.SimulationError(f"{folder / name}: ngspice failed (exit {result.returncode})")
-    return text
-
-
 def trip(folder, vdd, header, netlist, with_io):
     """vcap at which the summed current at the comparator node passes zero.
 
@@ -116,7 +98,7 @@ tran 10n {settle + duration:g} 0 20n
 wrdata sweep.txt v(vcap) v(a)
 .endc"""
     source = f"pwl 0 {start:g} {settle:g} {start:g} {settle + duration:g} {stop:g}"
-    run_deck(summing_deck(vdd, header, netlist, with_io, analysis, source), folder, "sweep")
+    macro.simulate(summing_deck(vdd, header, netlist, with_io, analysis, source), folder, "sweep")
     data = waveform.load(folder / "sweep.txt", stop=settle + duration)
     ramp = data["time"] > settle
     vcap, node = data["v(vcap)"][ramp], data["v(a)"][ramp]
@@ -138,7 +120,7 @@ noise v(a) vvcap dec 20 1k 1g
 setplot noise1
 wrdata spectrum.txt onoise_spectrum inoise_spectrum
 .endc"""
-    run_deck(summing_deck(vdd, header, netlist, with_io, analysis), folder, "noise")
+    macro.simulate(summing_deck(vdd, header, netlist, with_io, analysis), folder, "noise")
     data = waveform.load(folder / "spectrum.txt", stop=1e9, scale="frequency")
     frequency, output, referred = data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"]
     if not (referred[0] > 0 and output[0] > 0):
@@ -149,12 +131,11 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
 
 def vcap_slope(folder, vdd, header, netlist):
     """Median magnitude of the vcap slope at mid swing, and the period, from one macro transient."""
-    folder.mkdir(parents=True, exist_ok=True)
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     deck = macro.deck(CODE, vdd, temp, header, netlist)
     deck = deck.replace(".save v(clk) i(vsupply)", ".save v(clk) v(xkatro.xcore.vcap)")
     deck = deck.replace("wrdata clk.txt v(clk)", "wrdata clk.txt v(clk) v(xkatro.xcore.vcap)")
-    run_deck(deck, folder, "run")
+    macro.simulate(deck, folder, "run")
     data = waveform.load(folder / "clk.txt", stop=macro.STOP_US * 1e-6)
     start = (macro.STOP_US - macro.WINDOW_US) * 1e-6
     clock = period.measure(data["time"], data["v(clk)"], vdd, start=start)

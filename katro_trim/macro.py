@@ -73,25 +73,30 @@ wrdata clk.txt v(clk)
 """
 
 
+def simulate(text, folder, name):
+    """Run one deck in its own folder with one thread, and fail on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"],
+            cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder / name}: ngspice ran past {RUN_SECONDS} s") from None
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0 or ERROR.search(text):
+        raise SimulationError(f"{folder / name}: ngspice failed (exit {result.returncode}), see {name}.log")
+    return text
+
+
 def run(code, vdd, temp, folder, header=None, netlist=None):
     """Simulate the macro and return its clock over the measurement window."""
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(code, vdd, temp, header, netlist))
-
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", "run.log", "run.sp"],
-            cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder}: ngspice ran past {RUN_SECONDS} s") from None
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    if result.returncode != 0 or ERROR.search(log):
-        raise SimulationError(f"{folder}: ngspice failed (exit {result.returncode}), see run.log")
-
-    data = waveform.load(folder / "clk.txt", stop=STOP_US * 1e-6)
+    simulate(deck(code, vdd, temp, header, netlist), folder, "run")
+    data = waveform.load(Path(folder) / "clk.txt", stop=STOP_US * 1e-6)
     return period.measure(data["time"], data["v(clk)"], vdd, start=(STOP_US - WINDOW_US) * 1e-6)

@@ -13,3 +13,10 @@ ratios cancel that, but the swing's gate-source step (about 14% of it), the loop
 delay and the DAC's ratio of I_chg to I_o (0.6% lower at 1.4 V) do not scale with
 the current level. The first step taken is a bias whose current holds against the
 supply.
+
+The split-length bias (iref within 0.27 to 0.36% over the supply) brought the row to
+3.43% at tt, 4.07% at ss and 3.74% at ff in the whole run of 12:38, and pushing to
+4.1 to 6.9 %/V. The frequency still falls 2.3 to 2.7% from 1.8 to 1.4 V. The DAC's
+ratio of I_chg to I_o is 0.6% lower at 1.4 V and the Schmitt trigger's delay grows
+by 2 to 3 ns there, which together explain about half of it. This is the second
+recorded attempt at the row.

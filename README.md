@@ -53,7 +53,36 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-RESULTS
+Every figure below comes from the whole `signoff run signoff/katro.toml` of 12:38 on 2026-12-25, on the schematic (transistors with estimated wire loads, no layout extracted yet), at the corners tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0042 MHz (code 27) | met |
+| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9977 to 1.0042 MHz | met |
+| Error at mid code before trim | reported | −14.5% (ss) to +35.2% (ff), +5.3% at tt | reported |
+| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.43% tt, 4.07% ss, 3.74% ff | open at ss |
+| Supply pushing after trim | stretch, 0.5 %/V | 4.1 to 6.9 %/V | missed (stretch) |
+| Every mismatch sample oscillates, ss, 30 samples | all | 30 of 30 | met |
+| Trim margin at mid code, ss, 30 samples | at least 4 codes | −14.5 to +15.3 codes | open |
+| Start-up to within 2% of final frequency | at most 20 us | 2.3 to 2.9 us | met |
+| Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.2 to 50.2% | met |
+| Power at codes 0, 32 and 63, tt | at most 30 uW | 13.5 to 16.5 uW | met |
+| Bias start-up with the DAC as load | at most 5 us | 2.7 to 4.3 us | met |
+| Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
+| Period jitter, estimated from .noise | stretch, 0.1% | 0.44 to 0.47% rms | missed (stretch) |
+| Model against transistors | at most 2% | no model yet | open |
+| Core area | reported | not drawn yet | open |
+
+The project's own rows in the same run:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Schmitt trigger delay per edge, nine drift points (block bench) | at most 25 ns | 20.8 to 33.8 ns | open |
+| Largest DAC step | at most 2% | 1.55% | met |
+| Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
+| Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
+
+The planted fault that leaves the bias start-up injector on a mistyped net fails bias_startup in the same run, as it must.
 
 ## Use
 
