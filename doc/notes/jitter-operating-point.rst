@@ -8,3 +8,5 @@ converged to the discharging state in spite of a nodeset on up, because source
 stepping ignores nodesets. The estimate now uses a deck without the latch, in which
 ix, ii and io meet at one node ended by a noiseless sense resistor, as they meet at
 the comparator node. That deck has one operating point and sweeps in seconds.
+
+The times are those of signoff sim runs of the jitter bench at tt on the schematic.

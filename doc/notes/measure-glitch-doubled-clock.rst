@@ -8,3 +8,5 @@ of those spans had exactly one falling crossing and a full swing. The measuremen
 now also requires every period of the window to lie within 25% of the median and
 its high and low times to be at least 10% of it. A pytest case with a glitch at
 every edge covers it.
+
+The figures are from the schematic, in a design-time deck of the whole macro at tt that was not kept.
