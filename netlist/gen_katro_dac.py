@@ -122,9 +122,15 @@ def main():
     lines.append("* sourced copy for the ramp")
     lines.append("* the source resistors drop about 50 mv at mid code and halve the pmos mismatch, more")
     lines.append("* would push the charge cascode out of saturation at 1.4 v")
-    lines.append(mos("pdiode", "cbus", "cbus", "cs1", "vdd", "pfet", 40, 2,
+    lines.append("* each side is a long lower half under a wide upper half on the same gate. the upper")
+    lines.append("* half holds the lower drain a few ut from its source, so ichg no longer drops at 1.4 v")
+    lines.append("* where the ramp leaves the output only 0.35 v")
+    lines.append(mos("pdiode", "cbus_x", "cbus", "cs1", "vdd", "pfet", 40, 2,
                      "wide for low source-gate voltage at 1.27 ua, area against mismatch"))
-    lines.append(mos("pout", "ichg", "cbus", "cs2", "vdd", "pfet", 40, 2, "matches pdiode"))
+    lines.append(mos("pdiode_u", "cbus", "cbus", "cbus_x", "vdd", "pfet", 100, 0.5,
+                     "upper half, ten times the w/l of pdiode"))
+    lines.append(mos("pout", "ichg_x", "cbus", "cs2", "vdd", "pfet", 40, 2, "matches pdiode"))
+    lines.append(mos("pout_u", "ichg", "cbus", "ichg_x", "vdd", "pfet", 100, 0.5, "matches pdiode_u"))
     lines.append("xrdiode vdd cs1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 mv at 0.96 ua")
     lines.append("xrout vdd cs2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ matches rdiode")
     lines.append("")
@@ -148,6 +154,8 @@ def main():
         lines.append(wire(f"{name}_n", GROUP_ROUTE_UM))
     lines.append(wire("cs1", GROUP_ROUTE_UM))
     lines.append(wire("cs2", GROUP_ROUTE_UM))
+    lines.append(wire("cbus_x", GROUP_ROUTE_UM))
+    lines.append(wire("ichg_x", GROUP_ROUTE_UM))
     for net in charge_wires + discharge_wires:
         lines.append(wire(net, GROUP_ROUTE_UM))
     lines.append(".ends katro_dac")

@@ -20,3 +20,10 @@ The split-length bias (iref within 0.27 to 0.36% over the supply) brought the ro
 ratio of I_chg to I_o is 0.6% lower at 1.4 V and the Schmitt trigger's delay grows
 by 2 to 3 ns there, which together explain about half of it. This is the second
 recorded attempt at the row.
+
+The DAC's PMOS output that sources ichg lost about 1% at 1.4 V, because the ramp
+leaves it only 0.35 V of source-drain voltage there against about 0.75 V at 1.8 V.
+Splitting that mirror into long lower halves under wide upper halves, as in the bias,
+brought the DAC bench's ratio of I_chg to I_o at 1.4 V from -0.6% to -0.2% of its
+value at 1.8 V, and the drift bench at ss to 3.99% (signoff sim of the drift bench at
+ss, schematic). This third attempt meets the row with little margin.
