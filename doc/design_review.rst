@@ -40,7 +40,7 @@ Plan review
      - The comparator node is clamped to a small swing around a bias-derived level,
        with gain after the clamp, and I_o is steered straight into it.
      - loop_delay at the nine drift points, drift, pushing
-     - open: t_d is 20 to 34 ns against 25 ns, listed
+     - open: t_d is 20.8 to 33.8 ns against 25 ns, listed. Drift (3.4 to 4.0%) is met
    * - R3
      - Each edge's delay counts twice, so T = 2·C·ΔV/I_chg + 4·t_d.
      - blocks
@@ -64,7 +64,7 @@ Plan review
      - I_chg, I_o and I_I are unit counts of one NMOS array in the DAC. Blocks pass
        currents and make their own gate voltages. The budget is σ ≤ 2% at mid code.
      - mismatch_trim_margin, bias_startup with the DAC as load
-     - open: the mid-code sigma is 4%, listed
+     - open: 3 of 30 samples under 4 codes, listed
    * - R6
      - The startup bench can't judge its row inside a 25 us run, and a crossing
        measure of the supply at 1.4 V can fail silently at ss.
@@ -84,7 +84,7 @@ Plan review
      - minor
      - The estimate counts every device that carries threshold current.
      - jitter
-     - estimated, 0.46% rms at tt against the stretch goal of 0.1%
+     - estimated, 0.44 to 0.47% rms against the stretch goal of 0.1%
    * - R9
      - The pfet source-gate voltages of the plan disagreed with the measured ones.
      - minor

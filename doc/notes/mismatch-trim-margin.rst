@@ -15,3 +15,9 @@ n*Ut*ln(I_XH/I_XL) and so the swing, by about 2% per sigma. The loop delay varie
 from 29 to 40 ns over six samples at ss, about 1.2% of the period. The DAC's
 ratios of I_chg to I_o carry about 0.7%. This is the first recorded attempt at the
 row. It stays in signoff/pending with its best figure.
+
+Splitting the DAC's charge mirror into long lower halves under wide upper halves,
+for the supply (see the note on the trimmed frequency at 1.4 V), also narrowed the
+spread. In the whole run of 13:16 (.ci/run on a clean clone, schematic) the margin
+lies between -0.32 and +15.9 codes, with 3 of 30 samples under 4. This is the
+second recorded attempt at the row.

@@ -36,7 +36,7 @@ The five blocks are hand-written SPICE subcircuits in netlist/, one a file, and 
 | core | katro_core | ramp, V-to-I and Schmitt trigger, to be drawn as one layout |
 | top | katro | bias, DAC and core |
 
-The trim law is T(code) = A/(64 + code) + B, where B is about 4·t_d. The code centre is 26 at tt. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.104 us, measures again, fits A and B to both measurements and steps by one code at most. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so.
+The trim law is T(code) = A/(64 + code) + B, where B is about 4·t_d. C was sized for code 26 at tt, and in the run of 13:16 the trim lands on code 27 at tt, 50 at ss and 5 at ff. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.104 us, measures again, fits A and B to both measurements and steps by one code at most. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so.
 
 Until the core is drawn, every internal net carries an estimated wire load (cw_NET, 1 fF plus 0.1 fF for each micrometre of planned route). Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
@@ -53,21 +53,21 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` of 12:38 on 2026-12-25, on the schematic (transistors with estimated wire loads, no layout extracted yet), at the corners tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone at 13:16 on 2026-12-25, on the schematic (transistors with estimated wire loads, no layout extracted yet), at the corners tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0042 MHz (code 27) | met |
-| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9977 to 1.0042 MHz | met |
-| Error at mid code before trim | reported | −14.5% (ss) to +35.2% (ff), +5.3% at tt | reported |
-| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.43% tt, 4.07% ss, 3.74% ff | open at ss |
-| Supply pushing after trim | stretch, 0.5 %/V | 4.1 to 6.9 %/V | missed (stretch) |
+| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0047 MHz | met |
+| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9981 to 1.0047 MHz | met |
+| Error at mid code before trim | reported | −14.4% (ss) to +35.3% (ff), +5.4% at tt | reported |
+| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.38 to 3.99%, worst at ss | met |
+| Supply pushing after trim | stretch, 0.5 %/V | 3.8 to 6.4 %/V | missed (stretch) |
 | Every mismatch sample oscillates, ss, 30 samples | all | 30 of 30 | met |
-| Trim margin at mid code, ss, 30 samples | at least 4 codes | −14.5 to +15.3 codes | open |
-| Start-up to within 2% of final frequency | at most 20 us | 2.3 to 2.9 us | met |
-| Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.2 to 50.2% | met |
-| Power at codes 0, 32 and 63, tt | at most 30 uW | 13.5 to 16.5 uW | met |
-| Bias start-up with the DAC as load | at most 5 us | 2.7 to 4.3 us | met |
+| Trim margin at mid code, ss, 30 samples | at least 4 codes | −0.3 to +15.9 codes, 3 samples under 4 | open |
+| Start-up to within 2% of final frequency | at most 20 us | 2.2 to 2.9 us | met |
+| Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.7 to 50.0% | met |
+| Power at codes 0, 32 and 63, tt | at most 30 uW | 13.6 to 16.5 uW | met |
+| Bias start-up with the DAC as load | at most 5 us | 2.8 to 4.3 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
 | Period jitter, estimated from .noise | stretch, 0.1% | 0.44 to 0.47% rms | missed (stretch) |
 | Model against transistors | at most 2% | no model yet | open |
