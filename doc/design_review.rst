@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any circuit was designed, and again later from the
 specification and the plan alone. Each finding below is a failing case worked through
 the plan. The table gives its severity, the fix taken in the design or the reason
-for none, and the bench or run that covers it. The status column says what the
-schematic runs of this revision show. The README's results table gives the
-figures and names the run.
+for none, and the bench or run that covers it. The figures in the failing cases
+are the reviews' hand calculations from the kit's model parameters, not
+simulations. The status column gives figures of the schematic from the whole
+signoff run of 13:16 on 2026-12-25 (.ci/run on a clean clone), except the loop
+delay at tt before and after the input mirror was removed (46 and 26 ns), which
+come from signoff sim runs of the schmitt_delay block bench on the schematic.
 
 Plan review
 -----------
