@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbsup vdd vddb 0
 xbias vddb 0 biasout katro_bias
 vmref biasout iref 0
-xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 katro_dac
+xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 isink katro_dac
 
 * trim pins follow the supply through 10 kohm
 et0 c0 0 vdd 0 {floor(code/1) - 2*floor(code/2)}
@@ -36,6 +36,7 @@ eldis idis 0 vdd 0 {0.6/vdd}
 elio io 0 vdd 0 {0.6/vdd}
 elii ii 0 vdd 0 {0.6/vdd}
 elfold ifold 0 vdd 0 {0.6/vdd}
+elsink isink 0 vdd 0 {0.3/vdd}
 elib1 ib1 0 vdd 0 {0.6/vdd}
 elib2 ib2 0 vdd 0 {0.6/vdd}
 

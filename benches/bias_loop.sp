@@ -6,7 +6,7 @@ katro_bias loop gain, broken at the gate of n1
 
 vdd vdd 0 {vdd}
 xcore vdd 0 iref ngate ndiode katro_bias_core
-xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 katro_dac
+xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 isink katro_dac
 
 * the inductor keeps the operating point of the closed loop, the capacitor carries the test signal
 lbreak ndiode ngate 1e9
@@ -24,6 +24,7 @@ vldis idis 0 0.6
 vlio io 0 0.6
 vlii ii 0 0.6
 vlfold ifold 0 0.6
+vlsink isink 0 0.3
 vlib1 ib1 0 0.6
 vlib2 ib2 0 0.6
 

@@ -8,7 +8,7 @@ katro_dac testbench, fed by the real bias
 vdd vdd 0 {vdd}
 vbsup vdd vddb 0
 xbias vddb 0 iref katro_bias
-xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 katro_dac
+xdac vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 isink katro_dac
 
 * trim code through a real source impedance
 vt0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
@@ -35,6 +35,8 @@ vmii lii ii 0
 vlii lii 0 0.6
 vmfold lfold ifold 0
 vlfold lfold 0 0.6
+vmsink lsink isink 0
+vlsink lsink 0 0.3
 vmib1 lib1 ib1 0
 vlib1 lib1 0 0.6
 vmib2 lib2 ib2 0
@@ -47,6 +49,7 @@ let idis_ua = i(vmdis)*1e6
 let io_ua = i(vmio)*1e6
 let ii_ua = i(vmii)*1e6
 let ifold_ua = i(vmfold)*1e6
+let isink_ua = i(vmsink)*1e6
 let ib1_ua = i(vmib1)*1e6
 let ib2_ua = i(vmib2)*1e6
 let chg_over_io = ichg_ua/io_ua
@@ -60,6 +63,7 @@ echo "idis_ua = $&idis_ua"
 echo "io_ua = $&io_ua"
 echo "ii_ua = $&ii_ua"
 echo "ifold_ua = $&ifold_ua"
+echo "isink_ua = $&isink_ua"
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "chg_over_io = $&chg_over_io"

@@ -9,7 +9,8 @@ iichg vdd ichg 0.9u
 cpchg ichg 0 50f
 iidis idis 0 0.9u
 cpdis idis 0 50f
-iifold ifold 0 0.32u
+iifold ifold 0 0.48u
+iisink isink 0 0.64u
 
 * schmitt stand-in, square wave through two kit inverters
 vsq sq 0 pulse(0 {vdd} 200n 2n 2n 398n 800n)
@@ -20,7 +21,7 @@ xi2n up upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * ramp, vcap loaded by the v-to-i and ix by a schmitt input stand-in
 xdut vdd 0 ichg idis up upb vcap katro_ramp
-xvtoi vdd 0 vcap ifold ix katro_vtoi
+xvtoi vdd 0 vcap ifold isink ix katro_vtoi
 xin ix ix 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vstart centres vcap on the loop's window at tt

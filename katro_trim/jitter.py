@@ -58,8 +58,8 @@ def summing_deck(vdd, header, netlist, with_io, analysis, vcap_source="dc 0.6 ac
 .include {netlist}
 
 xb vdd vss iref katro_bias
-xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 katro_dac
-xv vdd vss vcap ifold a katro_vtoi
+xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 isink katro_dac
+xv vdd vss vcap ifold isink a katro_vtoi
 
 * the currents that meet at the comparator node
 vii a ii 0

@@ -1,4 +1,4 @@
-.subckt katro_vtoi vdd vss vcap ifold ix
+.subckt katro_vtoi vdd vss vcap ifold src ix
 
 * fold source
 xpd1 ifold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long l for the 1:4 ratio, wide w keeps ifold above 0.2 v at 1.4 v
@@ -16,9 +16,12 @@ xpo8 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * draw xn in deep n-well with its p-well tied to src. with the body on vss the
 * gate-source step grows from 48 mv to 107 mv at tt and the swing by 17%.
 xn fold vcap src src sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 80 for weak inversion, short l keeps the gate charge small
+* the dac's isink units sink a fixed 0.64 ua from src beside r, so xn runs at 0.96
+* to 1.6 ua. that cuts its gate-source step between the thresholds from 48 mv to
+* 25 mv, and the step's shift with the window's position fivefold.
 * while vcap ramps, xn's gate capacitance pushes current into src past the
-* channel, which delays ix by about 18 ns per edge. xcomp draws it back out.
-xcomp src vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 ff, trimmed for least ix lag at tt in the vtoi bench
+* channel, which delays ix. the drains of the dac's 64 isink units hold about
+* 40 ff on src and draw it back out, as a 40 ff mim did before the sink.
 
 * common-gate device
 xcg ix vss fold fold sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on vss holds fold near 1.0 v, own n-well at fold
