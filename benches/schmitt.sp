@@ -4,14 +4,14 @@ katro_schmitt thresholds on a slow triangle
 vdd vdd 0 {vdd}
 xdut vdd 0 ix io ii ib1 ib2 up upb clk katro_schmitt
 
-* the dac stands in as ideal sinks of 10 nA units (io 64, ii 32, ib1 and ib2 24),
+* the dac stands in as ideal sinks of 10 nA units (io 64, ii 20, ib1 24, ib2 56),
 * io and ii with the capacitance of a cascoded unit drain and a 50 um route
 iio io 0 0.64u
-iii ii 0 0.32u
+iii ii 0 0.2u
 cio io 0 10f
 cii ii 0 10f
 iib1 ib1 0 0.24u
-iib2 ib2 0 0.24u
+iib2 ib2 0 0.56u
 
 * v-to-i output: ix in uA is v(vx), 100 Mohm source resistance and the
 * capacitance of its common-gate drain

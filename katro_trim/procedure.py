@@ -6,8 +6,9 @@ from . import law
 
 TARGET_HZ = 1.0e6
 
-# nominal delay term, from the schematic at tt (osc and trim benches)
-B_NOMINAL = 0.104e-6
+# nominal b, four loop delays less the lead of the v-to-i's source capacitance, from
+# codes 24 and 32 of the trim bench on the schematic at tt and ss
+B_NOMINAL = -0.02e-6
 
 
 @dataclass

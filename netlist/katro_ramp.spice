@@ -1,7 +1,7 @@
 .subckt katro_ramp vdd vss ichg idis up upb vcap
 
 * timing capacitor
-xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=23.55 l=23.55 $ 1.11 pf, sized for code 26 at tt with the loop delay counted
+xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 $ 1.45 pf, code 28 at tt on the schematic leaves room for the lead that extraction adds at src
 
 * charge steering
 * the on switch stays saturated over most of the ramp, so ichg sits at its

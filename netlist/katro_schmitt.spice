@@ -11,6 +11,10 @@ xnci ix vf ii vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42
 * switching pair on the io tail
 xnpa ix ga io vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate and drain on ix, tail stays above 0.3 v
 xnpv vdd gv io vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xnpa
+* when ga rises, xnpa's overlap and channel charge kick ix up by about 17 mv against
+* the edge, and at ff, 27 c that glitched up. xnpd is turned off by gv half a
+* nanosecond earlier and returns the same charge.
+xnpd ix gv ix vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half xnpa, both ends on ix
 
 * clamp reference, vr is the clamp centre and vf the follower gate
 xpb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib1
@@ -25,16 +29,19 @@ xnfa vdd vf ix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xnda ix ix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half xndr
 
 * first gain stage into the clamped node b
+* ib2 runs at 56 units, so the loads carry more than the gain devices do at the
+* clamp centre. that took the loop delay at ss, 1.4 v from 34 ns to 23 ns, and it
+* lifts both thresholds by about 0.12 ua, which the dac's ii count of 20 takes back.
 xpb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib2
 xpl1a b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 xpl1b b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
-xng b ix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four xnda, carries the 0.48 uA load at the clamp centre
+xng b ix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four xnda, more gain put the threshold's corner spread above 0.1 ua
 xnfb vdd vf b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xnfr, 60 nA quiescent
 xndb b b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xndr
 
 * second gain stage, full swing c
-xpl2 c ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of w/l, 0.96 uA
-xnh c b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen xndb, carries the 0.96 uA load at the clamp centre
+xpl2 c ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of w/l, 2.24 ua
+xnh c b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen xndb, wider loads b and slows the loop
 
 * logic, n1 in antiphase with up
 xinc_n n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on c

@@ -26,7 +26,8 @@ def test_trim_lands_within_one_percent(needed):
 
 @pytest.mark.parametrize("needed", [3.2, 58.1])
 def test_trim_with_a_wrong_nominal_delay_steps_one_code(needed):
-    measure, calls = part(needed, b=0.16e-6)
+    # b off its nominal value by 56 ns, about half of the part's loop delays
+    measure, calls = part(needed, b=procedure.B_NOMINAL + 0.056e-6)
     result = procedure.trim(measure)
     assert abs(result.frequency / 1e6 - 1) < 0.01
     assert len(calls) <= 3
