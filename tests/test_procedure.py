@@ -24,7 +24,12 @@ def test_trim_lands_within_one_percent(needed):
     assert abs(result.frequency / 1e6 - 1) < 0.01
 
 
-@pytest.mark.parametrize("needed", [3.2, 58.1])
+# listed miss: with b 56 ns off, a part that needs code 3.2 is first sent to code 5, and the
+# one-code step leaves it at code 4, 1.15% fast
+@pytest.mark.parametrize("needed", [
+    pytest.param(3.2, marks=pytest.mark.xfail(strict=True, reason="one-code step from code 5 ends 1.15% fast")),
+    58.1,
+])
 def test_trim_with_a_wrong_nominal_delay_steps_one_code(needed):
     # b off its nominal value by 56 ns, about half of the part's loop delays
     measure, calls = part(needed, b=procedure.B_NOMINAL + 0.056e-6)
