@@ -92,6 +92,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make osc` | the main job: the osc bench of the whole macro at tt |
 | `make test` | the tests: pytest, then `signoff run signoff/katro.toml` whole, then signoff/pending |
+| `make sensitivity` | outside CI: the threshold sensitivity of the mid-code period to every matched device at ss, ranked (doc/notes/mismatch-sensitivity.rst) |
 
 ## Layout of the repository
 
