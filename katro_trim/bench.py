@@ -118,6 +118,17 @@ def osc_post():
         figure("margin_codes", margin)
 
 
+def core_post():
+    vdd = corner_vdd()
+    data = waveform.load(work_folder() / "core.txt", stop=OSC_WINDOW[1])
+    clock = period.measure(data["time"], data["v(clk)"], vdd, start=OSC_WINDOW[0], stop=OSC_WINDOW[1])
+    figure("oscillates", 1 if clock.oscillates else 0)
+    if not clock.oscillates:
+        return
+    figure("f_mhz", clock.frequency / 1e6)
+    figure("duty_pct", clock.duty * 100)
+
+
 def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=5):
     """Time after t0 from which every period lies within band of the final frequency."""
     rises = period.crossings(time, value, vdd / 2, "rise")
@@ -152,7 +163,7 @@ def jitter_bench():
     figure("jitter_pct", value * 100)
 
 
-BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post}
+BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "core": core_post, "startup": startup_post}
 
 
 def main(argv):

@@ -6,10 +6,4 @@
 xramp vdd vss ichg idis up upb vcap katro_ramp
 xvtoi vdd vss vcap ifold isink ix katro_vtoi
 xschmitt vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt
-
-* wire loads between the three blocks, until the core is drawn
-cw_vcap vcap vss 3f
-cw_ix ix vss 2.5f
-cw_up up vss 4f
-cw_upb upb vss 4f
 .ends katro_core

@@ -18,7 +18,4 @@ xcas sink ichg idis vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * charge compensation
 xdum vcap up vcap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels the channel charge of xnc and the overlap of xpc, width set in the ramp bench
-
-* wire loads
-cw_sink sink vss 1.5f
 .ends katro_ramp

@@ -54,15 +54,4 @@ xigv_n gv n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xigv_p gv n1 vf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
 xiga_n ga gv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
 xiga_p ga gv vf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on vf
-
-* estimated wire loads
-cw_b b vss 2f
-cw_c c vss 2f
-cw_n1 n1 vss 3f
-cw_n2 n2 vss 2f
-cw_ga ga vss 2f
-cw_gv gv vss 2f
-cw_vf vf vss 2f
-cw_vr vr vss 1.5f
-
 .ends katro_schmitt

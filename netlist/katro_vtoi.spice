@@ -50,30 +50,4 @@ xr20 r19 r20 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 koh
 xr21 r20 r21 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
 xr22 r21 r22 vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
 xr23 r22 vss vss sky130_fd_pr__res_high_po_0p35 l=19.6 $ 23 segments of 20.5 kohm, 470 kohm keeps the step under 15% of the swing at ff
-
-* wire loads
-cw_fold fold vss 4f
-cw_src src vss 2f
-cw_r1 r1 vss 1.1f
-cw_r2 r2 vss 1.1f
-cw_r3 r3 vss 1.1f
-cw_r4 r4 vss 1.1f
-cw_r5 r5 vss 1.1f
-cw_r6 r6 vss 1.1f
-cw_r7 r7 vss 1.1f
-cw_r8 r8 vss 1.1f
-cw_r9 r9 vss 1.1f
-cw_r10 r10 vss 1.1f
-cw_r11 r11 vss 1.1f
-cw_r12 r12 vss 1.1f
-cw_r13 r13 vss 1.1f
-cw_r14 r14 vss 1.1f
-cw_r15 r15 vss 1.1f
-cw_r16 r16 vss 1.1f
-cw_r17 r17 vss 1.1f
-cw_r18 r18 vss 1.1f
-cw_r19 r19 vss 1.1f
-cw_r20 r20 vss 1.1f
-cw_r21 r21 vss 1.1f
-cw_r22 r22 vss 1.1f
 .ends katro_vtoi
