@@ -1,6 +1,7 @@
 katro_ramp slopes and change-over steps
 .include netlist/katro_ramp.spice
 .include netlist/katro_vtoi.spice
+.include netlist/katro_core_wires.spice
 
 vdd vdd 0 {vdd}
 
@@ -20,8 +21,8 @@ xi2p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xi2n up upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp, vcap loaded by the v-to-i and ix by a schmitt input stand-in
-xdut vdd 0 ichg idis up upb vcap katro_ramp
-xvtoi vdd 0 vcap ifold isink ix katro_vtoi
+xdut vdd 0 ichg idis up upb vcap katro_ramp_wired
+xvtoi vdd 0 vcap ifold isink ix katro_vtoi_wired
 xin ix ix 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vstart centres vcap on the loop's window at tt

@@ -1,8 +1,9 @@
 katro_schmitt loop delay at the oscillator's ramp rate
 .include netlist/katro_schmitt.spice
+.include netlist/katro_core_wires.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 ix io ii ib1 ib2 up upb clk katro_schmitt
+xdut vdd 0 ix io ii ib1 ib2 up upb clk katro_schmitt_wired
 
 * the dac stands in as ideal sinks of 10 nA units (io 64, ii 32, ib1 and ib2 24),
 * io and ii with the capacitance of a cascoded unit drain and a 50 um route

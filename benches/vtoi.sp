@@ -1,5 +1,6 @@
 katro_vtoi transfer and ix compliance
 .include netlist/katro_vtoi.spice
+.include netlist/katro_core_wires.spice
 
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -20,20 +21,20 @@ vcap vcap 0 0.7
 vgnd dutvss 0 0
 vix ix ixd 0
 xin ixd ixd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut vdd dutvss vcap ifold src ix katro_vtoi
+xdut vdd dutvss vcap ifold src ix katro_vtoi_wired
 
 * compliance copy, ix forced
 vcap2 vcap2 0 0.7
 vforce ix2 0 0.5
-xdut2 vdd2 0 vcap2 ifold2 src2 ix2 katro_vtoi
+xdut2 vdd2 0 vcap2 ifold2 src2 ix2 katro_vtoi_wired
 
 * ramp response at the nominal slope of 0.65 v/us
 vcap3 vcap3 0 pwl(0 0.4 1u 0.4 2.07692u 1.1 3u 1.1 4.07692u 0.4)
 vix3 ix3 ixd3 0
 xin3 ixd3 ixd3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut3 vdd3 0 vcap3 ifold3 src3 ix3 katro_vtoi
+xdut3 vdd3 0 vcap3 ifold3 src3 ix3 katro_vtoi_wired
 
-.save v(vcap) v(ptat) i(vgnd) i(vix) i(vdd) i(vforce) i(vix3) v(src) v(xdut.fold)
+.save v(vcap) v(ptat) i(vgnd) i(vix) i(vdd) i(vforce) i(vix3) v(src) v(xdut.xv.fold)
 
 .control
 * transfer, thresholds taken on ix like the schmitt does
@@ -47,8 +48,8 @@ meas dc vcap_lo find v(vcap) when ixn=0.96e-6
 meas dc vcap_hi find v(vcap) when ixn=0.32e-6
 meas dc iin_lo find iin when ixn=0.96e-6
 meas dc iin_hi find iin when ixn=0.32e-6
-meas dc vfold_lo find v(xdut.fold) when ixn=0.96e-6
-meas dc vfold_hi find v(xdut.fold) when ixn=0.32e-6
+meas dc vfold_lo find v(xdut.xv.fold) when ixn=0.96e-6
+meas dc vfold_hi find v(xdut.xv.fold) when ixn=0.32e-6
 meas dc vsrc_hi find v(src) when ixn=0.32e-6
 meas dc vgs_lo find vgs when iin=0.32e-6
 meas dc vgs_hi find vgs when iin=0.96e-6

@@ -67,13 +67,15 @@ set devices {
 # floorplan, bottom row first
 set rows {
     {xc xr xcf}
-    {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8 xcg xn}
+    {xpc xpd xnc xnd xdum xcas xn xcg}
+    {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8}
     {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv}
-    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xin1_p xiup_p xiub_p xick_p xigv_p xiga_p}
-    {xinc_n xin1_n xiup_n xiub_n xick_n xigv_n xiga_n xpc xpd xnc xnd xcas xdum}
+    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xin1_p xin1_n xiup_p xiup_n xiub_p xiub_n xick_p xick_n xigv_p xigv_n xiga_p xiga_n}
 }
 
 set ports {vdd vss ichg idis io ii ifold ib1 ib2 isink clk}
+
+set probed {vcap ix up upb}
 
 # the core's src port is the v-to-i source node
 set aliases {isink src}
@@ -191,22 +193,6 @@ foreach row $rows {
     incr row_index
 }
 set layout_top $y
-
-# spines join a net's tracks across rows, and carry the port labels
-set spine_nets $ports
-set spine_nets [lmap net $spine_nets {net_name $net}]
-dict for {index nets} $channel_nets {
-    foreach net $nets {dict lappend rows_of_net $net $index}
-}
-dict for {net indices} $rows_of_net {
-    if {[llength $indices] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
-}
-set spine_x {}
-set index 0
-foreach net $spine_nets {
-    dict set spine_x $net [expr {$right_edge + $um + $index * $spine_pitch}]
-    incr index
-}
 
 # read back the generated cells, in the project's layers
 
@@ -464,6 +450,44 @@ foreach item $terminals {
     dict set extent $key [list [expr {min($low, $x - $half)}] [expr {max($high, $x + $half)}]]
 }
 
+# spines join a net's tracks across rows, each placed near the net's risers on a free column
+
+dict for {key span} $extent {
+    lassign $key row net
+    dict lappend rows_of_net $net $row
+}
+set spines {}
+foreach item $terminals {
+    lassign $item row net x y layer
+    if {$layer eq "metal4"} {lappend spines [list $x $y [dict get $track_y $row $net]]}
+}
+set spine_x {}
+dict for {net indices} $rows_of_net {
+    if {[llength $indices] < 2} {continue}
+    set levels [lmap row $indices {dict get $track_y $row $net}]
+    set low [expr {[tcl::mathfunc::min {*}$levels] - 40}]
+    set high [expr {[tcl::mathfunc::max {*}$levels] + 40}]
+    set xs [lsort -integer [lmap item $terminals {
+        if {[lindex $item 1] ne $net} continue
+        lindex $item 2
+    }]]
+    set start [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set try 0} {$try < 400} {incr try} {
+        set step [expr {($try + 1) / 2 * ($try % 2 ? 1 : -1)}]
+        set candidate [expr {$start + $step * $spine_pitch}]
+        set free 1
+        foreach spine $spines {
+            lassign $spine sx slow shigh
+            if {$slow < $high + 200 && $low - 200 < $shigh && abs($sx - $candidate) < $spine_pitch} {set free 0}
+        }
+        if {$free} break
+    }
+    if {!$free} {error "no free column for the spine of $net"}
+    lappend spines [list $candidate $low $high]
+    dict set spine_x $net $candidate
+    draw metal4 [expr {$candidate - $spine_width / 2}] $low [expr {$candidate + $spine_width / 2}] $high
+}
+
 # tracks, extended to their spines
 
 dict for {key span} $extent {
@@ -472,33 +496,27 @@ dict for {key span} $extent {
     set ty [dict get $track_y $row $net]
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
-        set high [expr {$sx + 40}]
+        set low [expr {min($low, $sx - 40)}]
+        set high [expr {max($high, $sx + 40)}]
         draw via3 [expr {$sx - 32}] [expr {$ty - 32}] [expr {$sx + 32}] [expr {$ty + 32}]
-        draw metal3 [expr {$sx - 38}] [expr {$ty - 40}] [expr {$sx + 40}] [expr {$ty + 40}]
-        dict lappend spine_rows $net $ty
+        draw metal3 [expr {$sx - 40}] [expr {$ty - 40}] [expr {$sx + 40}] [expr {$ty + 40}]
     }
+    if {$high - $low < 200} {set high [expr {$low + 200}]}
     draw metal3 [expr {$low - 12}] [expr {$ty - $track_width / 2}] [expr {$high + 12}] [expr {$ty + $track_width / 2}]
+    dict set track_span $net [list [expr {$low - 12}] $ty]
 }
 
-# spines and port labels
+# port labels on a track of each port, and names for the nets that benches probe
 
 set port_index 1
-foreach net $spine_nets {
-    set sx [dict get $spine_x $net]
-    set levels [dict get $spine_rows $net]
-    set low [expr {[tcl::mathfunc::min {*}$levels] - 40}]
-    set high [expr {[tcl::mathfunc::max {*}$levels] + 40}]
-    set port [lsearch -exact [lmap name $ports {net_name $name}] $net]
-    if {$port >= 0} {set high $layout_top}
-    draw metal4 [expr {$sx - $spine_width / 2}] $low [expr {$sx + $spine_width / 2}] $high
-}
-foreach name $ports {
-    set net [net_name $name]
-    set sx [dict get $spine_x $net]
-    box [expr {$sx - $spine_width / 2}] [expr {$layout_top - 100}] [expr {$sx + $spine_width / 2}] $layout_top
-    label $name c metal4
-    port make $port_index
-    incr port_index
+foreach name [concat $ports $probed] {
+    lassign [dict get $track_span [net_name $name]] x ty
+    box $x [expr {$ty - $track_width / 2}] [expr {$x + 80}] [expr {$ty + $track_width / 2}]
+    label $name c metal3
+    if {$name in $ports} {
+        port make $port_index
+        incr port_index
+    }
 }
 
 select top cell
