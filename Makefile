@@ -1,19 +1,27 @@
 PYTHON ?= python3
 CONFIG := signoff/katro.toml
+CONFIGS := signoff/katro.toml signoff/katro_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc test pytest signoff clean
+.PHONY: osc layout test pytest signoff clean
 
-osc:
+osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
-test: pytest signoff
+# the script writes into build/layout, which is emptied first so that no stale cell survives
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/katro_core.tcl </dev/null
+	test -f build/layout/katro_core.mag
+
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict, and the verdict decides the exit
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# the pending list is printed whatever the verdicts, and any failed verdict decides the exit
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
