@@ -8,6 +8,7 @@ one node ended by a noiseless sense resistor, as they meet at the comparator.
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -19,6 +20,7 @@ SENSE_OHMS = 10e3
 NODE_LEVEL = 0.5
 LOOP_DELAY = 25e-9
 SWEEP = (0.4, 1.1, 20e-6)
+NETLIST_FOLDER = Path(__file__).resolve().parent.parent / "netlist"
 
 
 class NoiseError(RuntimeError):
@@ -50,16 +52,25 @@ def period_jitter(crossing_rms, period):
     return math.sqrt(sum(value ** 2 for value in crossing_rms)) / period
 
 
+def vtoi_includes(netlist):
+    """The V-to-I schematic with its wire loads, which an extracted core no longer defines."""
+    text = Path(netlist).read_text().lower()
+    files = [] if ".subckt katro_vtoi " in text else [NETLIST_FOLDER / "katro_vtoi.spice"]
+    files.append(NETLIST_FOLDER / "katro_core_wires.spice")
+    return "\n".join(f".include {path}" for path in files)
+
+
 def summing_deck(vdd, header, netlist, with_io, analysis, vcap_source="dc 0.6 ac 1"):
     trim = " ".join("vdd" if value else "vss" for value in macro.trim_bits(CODE))
     io_target = "a" if with_io else "vdd"
     return f"""katro comparator node current noise
 .include {header}
 .include {netlist}
+{vtoi_includes(netlist)}
 
 xb vdd vss iref katro_bias
 xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 isink katro_dac
-xv vdd vss vcap ifold isink a katro_vtoi
+xv vdd vss vcap ifold isink a katro_vtoi_wired
 
 * the currents that meet at the comparator node
 vii a ii 0
