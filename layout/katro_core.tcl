@@ -75,6 +75,7 @@ set rows {
 
 set ports {vdd vss ichg idis io ii ifold ib1 ib2 isink clk}
 
+# inner nets that benches probe by name
 set probed {vcap ix up upb}
 
 # the core's src port is the v-to-i source node
@@ -104,6 +105,7 @@ cd build/layout
 snap internal
 drc off
 load katro_core -silent
+catch {cellname delete (UNNAMED)}
 
 foreach device $devices {
     lassign $device name kind parameters nets
