@@ -28,8 +28,8 @@ set devices {
     {xnfb         nfet  {w 0.5 l 0.15 nf 1}        {vdd vf b vss}}
     {xndb         nfet  {w 0.5 l 0.15 nf 1}        {b b vss vss}}
     {dummy_right  nfet  {w 0.5 l 0.15 nf 1}        {vss vss vss vss}}
-    {xng          nfet  {w 4 l 0.15 nf 1}          {b ix vss vss}}
-    {xnh          nfet  {w 8 l 0.15 nf 1}          {c b vss vss}}
+    {xng          nfet  {w 2 l 0.15 nf 2}          {b ix vss vss}}
+    {xnh          nfet  {w 2 l 0.15 nf 4}          {c b vss vss}}
     {xnci         nfet  {w 0.42 l 2 nf 1}          {ix vf ii vss}}
     {xnpa         nfet  {w 1 l 0.5 nf 1}           {ix ga io vss}}
     {xnpv         nfet  {w 1 l 0.5 nf 1}           {vdd gv io vss}}
@@ -39,7 +39,7 @@ set devices {
     {xpb2         pfet  {w 2 l 2 nf 1}             {ib2 ib2 vdd vdd}}
     {xpl1a        pfet  {w 2 l 2 nf 1}             {b ib2 vdd vdd}}
     {xpl1b        pfet  {w 2 l 2 nf 1}             {b ib2 vdd vdd}}
-    {xpl2         pfet  {w 4 l 1 nf 1}             {c ib2 vdd vdd}}
+    {xpl2         pfet  {w 2 l 1 nf 2}             {c ib2 vdd vdd}}
     {xinc_p       pfet  {w 0.84 l 0.15 nf 1}       {n1 c vdd vdd}}
     {xin1_p       pfet  {w 0.84 l 0.15 nf 1}       {n2 n1 vdd vdd}}
     {xiup_p       pfet  {w 1.68 l 0.15 nf 1}       {up n1 vdd vdd}}
@@ -66,14 +66,17 @@ set devices {
 
 # floorplan, bottom row first
 set rows {
-    {xc xr xcf}
+    {xc xr}
     {xpc xpd xnc xnd xdum xcas xn xcg}
-    {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8}
-    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv}
-    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xin1_p xin1_n xiup_p xiup_n xiub_p xiub_n xick_p xick_n xigv_p xigv_n xiga_p xiga_n}
+    {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8 xcf}
+    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv xigv_n xigv_p xiga_p xiga_n}
+    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xin1_p xin1_n xiup_p xiup_n xiub_p xiub_n xick_p xick_n}
 }
 
 set ports {vdd vss ichg idis io ii ifold ib1 ib2 isink clk}
+
+# nets that swing rail to rail
+set switching {up upb clk n1 n2 ga gv}
 
 # inner nets that benches probe by name
 set probed {vcap ix up upb}
@@ -85,9 +88,9 @@ set aliases {isink src}
 set um 200
 set gap [expr {int(1.6 * $um)}]
 set row_margin [expr {int(1.5 * $um)}]
-set track_pitch [expr {1 * $um}]
+set track_pitch [expr {int(1.4 * $um)}]
 set track_width 80
-set spine_pitch [expr {int(1.2 * $um)}]
+set spine_pitch [expr {int(2.4 * $um)}]
 set spine_width 100
 set isolation_margin [expr {int(2.0 * $um)}]
 set isolation_side [expr {int(6.5 * $um)}]
@@ -125,8 +128,10 @@ proc draw {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a channel stacks the quiet nets lowest, then the supplies, then the switching nets, so that
+# no riser of a quiet net passes under a switching track
 proc row_nets {row} {
-    global kind_of nets_of
+    global kind_of nets_of switching
     set nets {}
     foreach name $row {
         set kind [dict get $kind_of $name]
@@ -140,7 +145,19 @@ proc row_nets {row} {
             if {$net ni $nets} {lappend nets $net}
         }
     }
-    return $nets
+    set quiet {}
+    set supplies {}
+    set switched {}
+    foreach net $nets {
+        if {$net in {vss vdd}} {
+            lappend supplies $net
+        } elseif {$net in $switching} {
+            lappend switched $net
+        } else {
+            lappend quiet $net
+        }
+    }
+    return [concat $quiet $supplies $switched]
 }
 
 # place the devices and size each row's channel
@@ -161,7 +178,7 @@ foreach row $rows {
                 set options [list l [dict get $parameters l] nx [expr {$segments + 2}] viagt 100]
             }
             mim {set options $parameters}
-            default {set options [concat $parameters {viagt 100 botc 0}]}
+            default {set options [concat $parameters {viagt 100}]}
         }
         set base_x $x
         set base_y $y
@@ -298,18 +315,24 @@ proc mos_terminals {row name kind nets layers dx dy} {
     set first_x [expr {[lindex [center [shifted [lindex $stripes 0] $dx $dy]] 0]}]
     set last_x [expr {[lindex [center [shifted [lindex $stripes end] $dx $dy]] 0]}]
 
-    # upper gate contacts joined by a metal1 bar, picked up beside the last stripe
-    set pads {}
-    foreach rect [dict get $layers polycont] {
-        if {[lindex [center $rect] 1] > 0} {lappend pads [shifted [metal1_around $layers $rect] $dx $dy]}
+    # gate contacts joined by a metal1 bar on each side, the bars linked and picked up beside the last stripe
+    # narrow fingers get their contacts on alternate sides, so both bars are needed
+    set gate_x [expr {$last_x + 150}]
+    set bars {}
+    foreach side {1 -1} {
+        set pads {}
+        foreach rect [dict get $layers polycont] {
+            if {[lindex [center $rect] 1] * $side > 0} {lappend pads [shifted [metal1_around $layers $rect] $dx $dy]}
+        }
+        if {$pads eq ""} continue
+        set pad_x1 [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 0}]]
+        set pad_y1 [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 1}]]
+        set pad_y2 [tcl::mathfunc::max {*}[lmap pad $pads {lindex $pad 3}]]
+        draw metal1 $pad_x1 $pad_y1 [expr {$gate_x + 32}] $pad_y2
+        lappend bars [expr {($pad_y1 + $pad_y2) / 2}]
     }
-    set pad_x1 [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 0}]]
-    set pad_y1 [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 1}]]
-    set pad_y2 [tcl::mathfunc::max {*}[lmap pad $pads {lindex $pad 3}]]
-    set gate_x [expr {$last_x + 88}]
-    set gate_y [expr {($pad_y1 + $pad_y2) / 2}]
-    draw metal1 $pad_x1 $pad_y1 [expr {$gate_x + 32}] $pad_y2
-    draw metal1 [expr {$gate_x - 32}] [expr {$gate_y - 26}] [expr {$gate_x + 32}] [expr {$gate_y + 26}]
+    set gate_y [lindex $bars 0]
+    draw metal1 [expr {$gate_x - 32}] [expr {[tcl::mathfunc::min {*}$bars] - 26}] [expr {$gate_x + 32}] [expr {[tcl::mathfunc::max {*}$bars] + 26}]
     draw via1 [expr {$gate_x - 26}] [expr {$gate_y - 26}] [expr {$gate_x + 26}] [expr {$gate_y + 26}]
     draw metal2 [expr {$gate_x - 26}] [expr {$gate_y - 32}] [expr {$gate_x + 26}] [expr {$gate_y + 32}]
     terminal $row $gate $gate_x $gate_y metal2
@@ -463,6 +486,12 @@ foreach item $terminals {
     lassign $item row net x y layer
     if {$layer eq "metal4"} {lappend spines [list $x $y [dict get $track_y $row $net]]}
 }
+
+# the metal4 plates of the capacitors are kept clear of spines
+set plates {}
+dict for {name kind} $kind_of {
+    if {$kind eq "mim"} {lappend plates [dict get $bounds_of $name]}
+}
 set spine_x {}
 dict for {net indices} $rows_of_net {
     if {[llength $indices] < 2} {continue}
@@ -481,6 +510,10 @@ dict for {net indices} $rows_of_net {
         foreach spine $spines {
             lassign $spine sx slow shigh
             if {$slow < $high + 200 && $low - 200 < $shigh && abs($sx - $candidate) < $spine_pitch} {set free 0}
+        }
+        foreach plate $plates {
+            lassign $plate px1 py1 px2 py2
+            if {$py1 < $high + 200 && $low - 200 < $py2 && $px1 - $spine_pitch < $candidate && $candidate < $px2 + $spine_pitch} {set free 0}
         }
         if {$free} break
     }
