@@ -4,13 +4,13 @@
 
 .subckt katro_ramp_wired vdd vss ichg idis up upb vcap
 xr vdd vss ichg idis up upb vcap katro_ramp
-cw_sink xr.sink vss 11.4f
+cw_sink xr.sink vss 9.7f
 .ends katro_ramp_wired
 
 .subckt katro_vtoi_wired vdd vss vcap ifold src ix
 xv vdd vss vcap ifold src ix katro_vtoi
-cw_fold xv.fold vss 55.1f
-cw_src src vss 33.0f
+cw_fold xv.fold vss 54.3f
+cw_src src vss 31.5f
 cw_r1 xv.r1 vss 1.0f
 cw_r2 xv.r2 vss 1.0f
 cw_r3 xv.r3 vss 1.0f
@@ -37,21 +37,21 @@ cw_r22 xv.r22 vss 1.0f
 
 .subckt katro_schmitt_wired vdd vss ix io ii ib1 ib2 up upb clk
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt
-cw_b xs.b vss 21.1f
-cw_c xs.c vss 14.0f
-cw_n1 xs.n1 vss 30.8f
-cw_n2 xs.n2 vss 14.9f
-cw_ga xs.ga vss 17.1f
-cw_gv xs.gv vss 22.6f
-cw_vf xs.vf vss 57.2f
-cw_vr xs.vr vss 6.3f
+cw_b xs.b vss 19.4f
+cw_c xs.c vss 15.3f
+cw_n1 xs.n1 vss 33.9f
+cw_n2 xs.n2 vss 14.2f
+cw_ga xs.ga vss 11.3f
+cw_gv xs.gv vss 17.3f
+cw_vf xs.vf vss 42.1f
+cw_vr xs.vr vss 4.4f
 .ends katro_schmitt_wired
 
 .subckt katro_core_wired vdd vss ichg idis io ii ifold ib1 ib2 isink clk
 xc vdd vss ichg idis io ii ifold ib1 ib2 isink clk katro_core
 * 49 ff of it is what magic finds between the plates of xc beside the mim model
-cw_vcap xc.vcap vss 74.2f
-cw_ix xc.ix vss 29.2f
-cw_up xc.up vss 28.3f
-cw_upb xc.upb vss 26.9f
+cw_vcap xc.vcap vss 73.8f
+cw_ix xc.ix vss 23.9f
+cw_up xc.up vss 29.0f
+cw_upb xc.upb vss 27.2f
 .ends katro_core_wired
