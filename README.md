@@ -95,6 +95,25 @@ The project's own rows in the same run:
 
 The planted fault that leaves the bias start-up injector on a mistyped net fails bias_startup in the same run, as it must.
 
+### Drawn core
+
+The figures below come from the extracted layout of the core (Magic's extraction, capacitance only) with the bias and the DAC as schematics, from runs of 17:00 to 17:12 on 2026-12-25. Whole runs of signoff/katro.toml have not been made on the extracted core yet.
+
+| Figure | Run | Result |
+|---|---|---|
+| DRC, LVS, extraction, core_duty at tt, ss and ff | `signoff run -j 2 signoff/katro_core.toml`, 17:07 | SIGNOFF PASS |
+| Core area | same run | 10,810 um² (85.1 x 127.1 um) |
+| Wiring capacitance | `signoff run signoff/katro_core.toml --only drc,lvs,pex`, 17:00 | 600 fF |
+| Duty cycle at mid code, core bench | `signoff run -j 2 signoff/katro_core.toml`, 17:07 | 49.94% (tt) to 50.12% (ff) |
+| Frequency at mid code, core bench | `signoff sim signoff/katro_core.toml core`, 16:59 to 17:03 | 1.064 MHz (tt), 0.861 MHz (ss), 1.304 MHz (ff) |
+| Frequency, duty and power at code 32, osc bench, tt | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --at code=32`, 17:10 | 1.075 MHz, 49.94%, 17.1 uW |
+| The same on the schematic, without wire loads | the same with `--schematic`, 16:17 | 1.303 MHz, 50.00%, 16.5 uW |
+| Frequency after trim, ff | `signoff sim signoff/katro.toml trim --corner ff --samples 0`, 17:03 | 1.0005 MHz at code 5 |
+
+The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (73.8 fF, of which 49 fF lies between the plates of the timing capacitor beside its model), ifold (69.8 fF), fold (54.3 fF) and vf (42.1 fF).
+
+The planted layout fault, which draws R's segments 9.8 um long, moves the trimmed frequency at tt to 1.173 MHz at code 0 on its extraction (`signoff sim signoff/katro.toml trim --corner tt --samples 0` in a patched copy, 17:12). The installed LVS reports the shortened resistor as well.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which every run prints.
