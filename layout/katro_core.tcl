@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/katro_core.tcl
-
 # devices, one a line: name, kind, generator parameters, nets
 # mos nets are drain gate source body, mim nets top bottom, the resistor's nets its two ends
 set devices {
