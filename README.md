@@ -97,7 +97,7 @@ The planted fault that leaves the bias start-up injector on a mistyped net fails
 
 ### Drawn core
 
-The figures below come from the extracted layout of the core (Magic's extraction, capacitance only) with the bias and the DAC as schematics, from runs of 17:00 to 17:12 on 2026-12-25. Whole runs of signoff/katro.toml have not been made on the extracted core yet.
+The figures below come from the extracted layout of the core (Magic's extraction, capacitance only) with the bias and the DAC as schematics, from runs of 16:17 to 17:21 on 2026-12-25. Whole runs of signoff/katro.toml have not been made on the extracted core yet.
 
 | Figure | Run | Result |
 |---|---|---|
@@ -108,7 +108,9 @@ The figures below come from the extracted layout of the core (Magic's extraction
 | Frequency at mid code, core bench | `signoff sim signoff/katro_core.toml core`, 16:59 to 17:03 | 1.064 MHz (tt), 0.861 MHz (ss), 1.304 MHz (ff) |
 | Frequency, duty and power at code 32, osc bench, tt | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --at code=32`, 17:10 | 1.075 MHz, 49.94%, 17.1 uW |
 | The same on the schematic, without wire loads | the same with `--schematic`, 16:17 | 1.303 MHz, 50.00%, 16.5 uW |
-| Frequency after trim, ff | `signoff sim signoff/katro.toml trim --corner ff --samples 0`, 17:03 | 1.0005 MHz at code 5 |
+| Frequency after trim | `signoff sim signoff/katro.toml trim --corner C --samples 0`, 17:03 to 17:21 | 1.0031 MHz at code 25 (tt), 1.0023 MHz at code 47 (ss), 1.0005 MHz at code 5 (ff) |
+| Start-up to within 2% of final frequency, ff | `signoff sim signoff/katro.toml startup --corner ff --samples 0`, 17:21 | 3.47 us |
+| Schmitt trigger delay per edge with the extracted wire loads, tt, nine drift points (block bench) | `signoff sim -j 2 signoff/katro.toml schmitt_delay --corner tt --samples 0`, 17:15 | 40.9 to 45.2 ns, against 25 ns |
 
 The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (73.8 fF, of which 49 fF lies between the plates of the timing capacitor beside its model), ifold (69.8 fF), fold (54.3 fF) and vf (42.1 fF).
 
