@@ -143,3 +143,70 @@ Second review
        outside the range. error_pct is the largest absolute error.
      - pytest cases of margin_codes and drift_figures
      - fixed
+
+Review of the plan for closing corners, drawing the core and the model
+-----------------------------------------------------------------------
+
+The plan for closing the corners, drawing the core and building the model was read
+once more against the netlists and the measured figures. The failing cases below
+are that read's hand calculations and one short ngspice deck, not signoff runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Raising I_P and I_I so that the V-to-I device carries more standing current
+       lifts src to 0.51 to 0.85 V at ss, 0 C, and the top of vcap to about 1.37 V.
+       The charge source reaches only 1.1 V at 1.4 V, so the oscillator stops.
+     - blocks
+     - The extra current is sunk from src by 64 plain DAC units (port isink) beside R,
+       and the fold rises from 32 to 48 units, so R's current and the range of vcap
+       stay where they were. The drains of the units hold about 40 fF on src, which
+       replaced the 40 fF MIM that had balanced xn's gate charge.
+     - osc and trim at ss, the crossing ff at 1.4 V
+     - STATUS_T1
+   * - T2
+     - With the core's layout key every bench runs the extracted core, so a fault
+       typed into the core's schematic is never simulated, and a resistor drawn
+       0.69 um wide is another device class that LVS reports.
+     - breaks CI
+     - The circuit fault types I_o as 48 units in the DAC, which stays schematic. The
+       layout fault draws R's segments 9.8 um long in the layout script, which LVS
+       passes because it compares no resistor bodies.
+     - the faults io_count and r_segment_length, both on trim_every_corner
+     - STATUS_T2
+   * - T3
+     - A model fitted to static block benches misses the extracted transistors by
+       more than 2%, because it has no V-to-I lag and the p-well over the deep n-well
+       adds about 11 fF at src.
+     - breaks model_agreement
+     - The block benches of the core's children carry the extracted per-net
+       capacitance through the wire-load file, and the model will carry the V-to-I's
+       lag and t_d at each corner's own slope.
+     - model_agreement
+     - STATUS_T3
+   * - T4
+     - The drift row counts the trim residual, which changes whenever extraction
+       moves the frequency. The same physical drop of 3.83% reads 3.38% or 4.31%
+       depending on the residual.
+     - can break drift
+     - The drift bench also prints the largest error from the trimmed frequency
+       itself, and the schematic aims at 2.8% there.
+     - drift, its figure drift_from_trim_pct
+     - STATUS_T4
+   * - T5
+     - The known mismatch sources explain about 2% of the measured 3.7% σ, so the
+       planned steps could not reach the budget, and ss must need code 50 or less.
+     - costs margin
+     - A per-device sensitivity run ranks every contributor (the note
+       Mismatch sensitivity of the mid-code period). The capacitor is sized so that ss needs a code near 48
+       on the extracted core.
+     - mismatch_trim_margin, trim_every_corner
+     - STATUS_T5

@@ -1,7 +1,7 @@
 # devices, one a line: name, kind, generator parameters, nets
 # mos nets are drain gate source body, mim nets top bottom, the resistor's nets its two ends
 set devices {
-    {xc           mim   {w 23.55 l 23.55}          {vcap vss}}
+    {xc           mim   {w 24.1 l 24.1}            {vcap vss}}
     {xr           res   {l 19.6 segments 23}       {src vss}}
     {xcf          mim   {w 10 l 10}                {vf vss}}
 
@@ -31,6 +31,7 @@ set devices {
     {xnci         nfet  {w 0.42 l 2 nf 1}          {ix vf ii vss}}
     {xnpa         nfet  {w 1 l 0.5 nf 1}           {ix ga io vss}}
     {xnpv         nfet  {w 1 l 0.5 nf 1}           {vdd gv io vss}}
+    {xnpd         nfet  {w 0.5 l 0.5 nf 1}         {ix gv ix vss}}
 
     {xpb1         pfet  {w 2 l 2 nf 1}             {ib1 ib1 vdd vdd}}
     {xpr          pfet  {w 2 l 2 nf 1}             {vf ib1 vdd vdd}}
@@ -67,7 +68,7 @@ set rows {
     {xc xr}
     {xpc xpd xnc xnd xdum xcas xn xcg}
     {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8 xcf}
-    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv xigv_n xigv_p xiga_p xiga_n}
+    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv xnpd xigv_n xigv_p xiga_p xiga_n}
     {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xin1_p xin1_n xiup_p xiup_n xiub_p xiub_n xick_p xick_n}
 }
 

@@ -1,7 +1,7 @@
 .subckt katro_ramp vdd vss ichg idis up upb vcap
 
 * timing capacitor
-xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 $ 1.45 pf, code 28 at tt on the schematic leaves room for the lead that extraction adds at src
+xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 $ 1.16 pf, code 26 at tt on the extracted core
 
 * charge steering
 * the on switch stays saturated over most of the ramp, so ichg sits at its
