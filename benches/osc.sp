@@ -24,26 +24,33 @@ rtrim3 trim3_source trim3 10k
 rtrim4 trim4_source trim4 10k
 rtrim5 trim5_source trim5 10k
 
-* the code as a voltage, so that the waveform file records it
-vcode ncode 0 {code}
+* measurement window, from start-up to the end of the run
+.param window_start=12u window_stop=25u
+.csparam window_start={window_start}
+.csparam window_stop={window_stop}
 
-.save v(clk) v(ncode) v(supply) i(vsupply)
+* the code and the window as voltages, so that the waveform file records them
+vcode ncode 0 {code}
+vstart nstart 0 {window_start}
+vstop nstop 0 {window_stop}
+
+.save v(clk) v(ncode) v(nstart) v(nstop) v(supply) i(vsupply)
 .control
 set wr_singlescale
 set wr_vecnames
 
-tran 1n 25u 0 2n
+tran 1n $&window_stop 0 2n
 let supply_power = -i(vsupply)*v(supply)*1e6
-meas tran power_uw avg supply_power from=12u to=25u
-wrdata osc_first.txt v(clk) v(ncode)
+meas tran power_uw avg supply_power from=$&window_start to=$&window_stop
+wrdata osc_first.txt v(clk) v(ncode) v(nstart) v(nstop)
 
 * second code for the margin fit, in the same sample
 let first_code = v(ncode)[0]
 if first_code < 62.5
   alterparam code=63
   reset
-  tran 1n 25u 0 2n
-  wrdata osc_second.txt v(clk) v(ncode)
+  tran 1n $&window_stop 0 2n
+  wrdata osc_second.txt v(clk) v(ncode) v(nstart) v(nstop)
 end
 .endc
 .end

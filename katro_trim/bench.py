@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jitter, law, macro, period, procedure, waveform
+from . import jitter, law, macro, period, procedure, split, waveform
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 DRIFT_VDD = (1.4, 1.8, 1.98)
 DRIFT_TEMP = (0.0, 27.0, 70.0)
-OSC_WINDOW = (12e-6, 25e-6)
+SPLIT_VDD = (1.4, 1.8)
 STARTUP_RAMP = 10e-6
 STARTUP_STOP = 45e-6
 STARTUP_LOW_VDD = 1.4
@@ -48,18 +48,19 @@ def trim_bench():
 def drift_bench():
     folder = work_folder()
     result = trimmed_part(folder)
-    frequency = {}
-    for vdd in DRIFT_VDD:
-        for temp in DRIFT_TEMP:
-            if vdd == TRIM_VDD and temp == TRIM_TEMP:
-                frequency[vdd, temp] = result.frequency
-                continue
-            clock = macro.run(result.code, vdd, temp, folder / f"drift_{vdd:g}v_{temp:g}c")
-            if not clock.oscillates:
-                raise macro.SimulationError(f"no whole clock at {vdd} V, {temp} C")
-            frequency[vdd, temp] = clock.frequency
+    points = [(vdd, temp) for vdd in DRIFT_VDD for temp in DRIFT_TEMP if (vdd, temp) != (TRIM_VDD, TRIM_TEMP)]
 
-    for (vdd, temp), value in frequency.items():
+    def measure(point):
+        vdd, temp = point
+        clock = macro.run(result.code, vdd, temp, folder / f"drift_{vdd:g}v_{temp:g}c")
+        if not clock.oscillates:
+            raise macro.SimulationError(f"no whole clock at {vdd} V, {temp} C")
+        return clock.frequency
+
+    frequency = dict(zip(points, macro.side_by_side(measure, points)))
+    frequency[TRIM_VDD, TRIM_TEMP] = result.frequency
+
+    for (vdd, temp), value in sorted(frequency.items()):
         figure(f"f_{vdd:g}v_{temp:g}c_mhz".replace(".", "p"), value / 1e6)
     error, pushing = drift_figures(frequency)
     figure("code", result.code)
@@ -91,6 +92,18 @@ def corner_vdd():
         raise SystemExit("SIGNOFF_VDD is not set to a number") from None
 
 
+def osc_window(data, path):
+    """The measurement window that benches/osc.sp writes beside its waveform."""
+    try:
+        start, stop = float(data["v(nstart)"][0]), float(data["v(nstop)"][0])
+    except KeyError:
+        raise waveform.WaveformError(f"{path}: no window columns v(nstart) and v(nstop)") from None
+    if not 0 <= start < stop:
+        raise waveform.WaveformError(f"{path}: window {start:.6g} to {stop:.6g} s is empty")
+    waveform.require_end(data["time"], stop, path)
+    return start, stop
+
+
 def osc_post():
     folder = work_folder()
     vdd = corner_vdd()
@@ -99,9 +112,10 @@ def osc_post():
         path = folder / name
         if name == "osc_second.txt" and not path.exists():
             continue
-        data = waveform.load(path, stop=OSC_WINDOW[1])
+        data = waveform.load(path)
+        start, stop = osc_window(data, path)
         code = int(round(float(np.median(data["v(ncode)"]))))
-        clock = period.measure(data["time"], data["v(clk)"], vdd, start=OSC_WINDOW[0], stop=OSC_WINDOW[1])
+        clock = period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
         runs.append((code, clock))
 
     code, clock = runs[0]
@@ -143,16 +157,47 @@ def startup_post():
 
 def jitter_bench():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    value, slope, crossings = jitter.estimate(work_folder(), corner_vdd(), header, netlist)
+    value, slope, loop_delay, crossings = jitter.estimate(work_folder(), corner_vdd(), header, netlist)
     for name, (trip, noise, timing) in crossings.items():
         figure(f"{name}_trip_v", trip)
         figure(f"{name}_vcap_noise_uv", noise * 1e6)
         figure(f"{name}_crossing_ps", timing * 1e12)
     figure("vcap_slope_v_per_us", slope * 1e-6)
+    figure("loop_delay_ns", loop_delay * 1e9)
     figure("jitter_pct", value * 100)
 
 
-BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post}
+def split_figures(terms, suffix):
+    figure(f"f_{suffix}_mhz", 1e-6 / terms.period)
+    figure(f"swing_{suffix}_mv", terms.swing * 1e3)
+    figure(f"window_{suffix}_mv", terms.window * 1e3)
+    figure(f"slope_up_{suffix}_v_per_us", terms.slope_up * 1e-6)
+    figure(f"slope_down_{suffix}_v_per_us", terms.slope_down * 1e-6)
+    figure(f"overshoot_top_{suffix}_mv", terms.overshoot_top * 1e3)
+    figure(f"overshoot_bottom_{suffix}_mv", terms.overshoot_bottom * 1e3)
+    figure(f"ramp_time_{suffix}_ns", terms.ramp_time * 1e9)
+    figure(f"delay_time_{suffix}_ns", terms.delay_time * 1e9)
+    figure(f"delay_share_{suffix}_pct", terms.delay_time / terms.period * 100)
+    figure(f"td_top_{suffix}_ns", terms.delay_top * 1e9)
+    figure(f"td_bottom_{suffix}_ns", terms.delay_bottom * 1e9)
+
+
+def split_bench():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    supplies = sorted({corner_vdd(), *SPLIT_VDD})
+    folder = work_folder()
+
+    def run(vdd):
+        data = jitter.transient(folder / f"split_{vdd:g}v", vdd, temp, header, netlist)
+        return jitter.period_split(data)
+
+    for vdd, terms in zip(supplies, macro.side_by_side(run, supplies)):
+        split_figures(terms, f"{vdd:g}v".replace(".", "p"))
+
+
+BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "startup": startup_post,
+           "split": split_bench}
 
 
 def main(argv):
@@ -161,7 +206,7 @@ def main(argv):
     try:
         BENCHES[argv[0]]()
     except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError,
-            jitter.NoiseError) as error:
+            jitter.NoiseError, split.SplitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,6 +4,8 @@ ngspice's devices are silent in a transient and it has no periodic noise
 analysis, so this is an estimate. The latch has two operating points near its
 trips, so the noise is taken in a deck without it, where ix, ii and io meet at
 one node ended by a noiseless sense resistor, as they meet at the comparator.
+The noise counts up to 1/(2*t_d), with t_d taken from the macro's own vcap
+waveform at the same corner.
 """
 
 import math
@@ -12,13 +14,18 @@ import os
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import macro, period, waveform
+from . import macro, period, split, waveform
 
 CODE = 32
 SENSE_OHMS = 10e3
 NODE_LEVEL = 0.5
-LOOP_DELAY = 25e-9
 SWEEP = (0.4, 1.1, 20e-6)
+
+# probes of the macro transient, the comparator node and its clamp centre mark the trips
+VCAP = "v(xkatro.xcore.vcap)"
+COMPARATOR = "v(xkatro.xcore.ix)"
+CLAMP_CENTRE = "v(xkatro.xcore.xschmitt.vr)"
+PROBES = (VCAP, COMPARATOR, CLAMP_CENTRE)
 
 
 class NoiseError(RuntimeError):
@@ -110,8 +117,10 @@ wrdata sweep.txt v(vcap) v(a)
     return float(vcap[index] + share * (vcap[index + 1] - vcap[index]))
 
 
-def vcap_noise(folder, vdd, header, netlist, with_io, vcap):
+def vcap_noise(folder, vdd, header, netlist, with_io, vcap, loop_delay):
     """rms noise at the comparator node over its bandwidth, referred to vcap."""
+    if not loop_delay > 0:
+        raise NoiseError(f"loop delay {loop_delay!r} is not positive")
     analysis = f""".control
 alter vvcap dc={vcap:.6g}
 set wr_singlescale
@@ -126,23 +135,26 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
     if not (referred[0] > 0 and output[0] > 0):
         raise NoiseError("the comparator node has no gain from vcap")
     gain = output[0] / referred[0]
-    return rms(frequency, output, upper=1 / (2 * LOOP_DELAY)) / gain
+    return rms(frequency, output, upper=1 / (2 * loop_delay)) / gain
 
 
-def vcap_slope(folder, vdd, header, netlist):
+def transient(folder, vdd, temp, header, netlist):
+    """The macro at code 32 with vcap and the comparator node, over its measurement window."""
+    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=PROBES)
+    window = data["time"] >= macro.window_start()
+    return {name: values[window] for name, values in data.items()}
+
+
+def period_split(data):
+    return split.split(data["time"], data[VCAP], data[COMPARATOR] - data[CLAMP_CENTRE], start=data["time"][0])
+
+
+def vcap_slope(data, vdd):
     """Median magnitude of the vcap slope at mid swing, and the period, from one macro transient."""
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    deck = macro.deck(CODE, vdd, temp, header, netlist)
-    deck = deck.replace(".save v(clk) i(vsupply)", ".save v(clk) v(xkatro.xcore.vcap)")
-    deck = deck.replace("wrdata clk.txt v(clk)", "wrdata clk.txt v(clk) v(xkatro.xcore.vcap)")
-    macro.simulate(deck, folder, "run")
-    data = waveform.load(folder / "clk.txt", stop=macro.STOP_US * 1e-6)
-    start = (macro.STOP_US - macro.WINDOW_US) * 1e-6
-    clock = period.measure(data["time"], data["v(clk)"], vdd, start=start)
+    clock = period.measure(data["time"], data["v(clk)"], vdd, start=data["time"][0])
     if not clock.oscillates:
         raise NoiseError(f"the macro does not oscillate at code {CODE}")
-    window = data["time"] > start
-    time, vcap = data["time"][window], data["v(xkatro.xcore.vcap)"][window]
+    time, vcap = data["time"], data[VCAP]
     slopes = np.abs(np.gradient(vcap, time))
     middle = np.abs(vcap - (vcap.max() + vcap.min()) / 2) < 0.1 * np.ptp(vcap)
     if not middle.any():
@@ -151,11 +163,17 @@ def vcap_slope(folder, vdd, header, netlist):
 
 
 def estimate(folder, vdd, header, netlist):
-    slope, clock_period = vcap_slope(folder / "transient", vdd, header, netlist)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    data = transient(folder / "transient", vdd, temp, header, netlist)
+    slope, clock_period = vcap_slope(data, vdd)
+    try:
+        loop_delay = period_split(data).loop_delay
+    except split.SplitError as error:
+        raise NoiseError(f"no loop delay from the macro: {error}") from None
     crossings = {}
     for name, with_io in (("upper", False), ("lower", True)):
         where = trip(folder / f"{name}_sweep", vdd, header, netlist, with_io)
-        noise = vcap_noise(folder / f"{name}_noise", vdd, header, netlist, with_io, where)
+        noise = vcap_noise(folder / f"{name}_noise", vdd, header, netlist, with_io, where, loop_delay)
         crossings[name] = (where, noise, noise / slope)
     jitter = period_jitter([timing for _, _, timing in crossings.values()], clock_period)
-    return jitter, slope, crossings
+    return jitter, slope, loop_delay, crossings

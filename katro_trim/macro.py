@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import period, waveform
@@ -17,6 +18,7 @@ LOAD_FF = 20.0
 TRIM_OHMS = 10e3
 SUPPLY_OHMS = 10.0
 RUN_SECONDS = 1800
+MOST_WORKERS = 8
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -43,8 +45,9 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(code, vdd, temp, header, netlist, stop_us=STOP_US):
+def deck(code, vdd, temp, header, netlist, probes=()):
     bits = trim_bits(code)
+    vectors = " ".join(["v(clk)", *probes])
     trim = "\n".join(
         f"vtrim{bit} trim{bit}_source 0 {vdd * value:g}\nrtrim{bit} trim{bit}_source trim{bit} {TRIM_OHMS:g}"
         for bit, value in enumerate(bits)
@@ -62,12 +65,12 @@ vground vss 0 0
 {trim}
 cload clk 0 {LOAD_FF:g}f
 
-.save v(clk) i(vsupply)
+.save {vectors}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop_us:g}u 0 2n
-wrdata clk.txt v(clk)
+tran 1n {STOP_US:g}u 0 2n
+wrdata clk.txt {vectors}
 .endc
 .end
 """
@@ -93,10 +96,47 @@ def simulate(text, folder, name):
     return text
 
 
-def run(code, vdd, temp, folder, header=None, netlist=None):
-    """Simulate the macro and return its clock over the measurement window."""
+def window_start():
+    return (STOP_US - WINDOW_US) * 1e-6
+
+
+def waveforms(code, vdd, temp, folder, header=None, netlist=None, probes=()):
+    """Simulate the macro and return v(clk) and the probes over the whole run."""
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    simulate(deck(code, vdd, temp, header, netlist), folder, "run")
-    data = waveform.load(Path(folder) / "clk.txt", stop=STOP_US * 1e-6)
-    return period.measure(data["time"], data["v(clk)"], vdd, start=(STOP_US - WINDOW_US) * 1e-6)
+    simulate(deck(code, vdd, temp, header, netlist, probes), folder, "run")
+    return waveform.load(Path(folder) / "clk.txt", stop=STOP_US * 1e-6)
+
+
+def run(code, vdd, temp, folder, header=None, netlist=None):
+    """Simulate the macro and return its clock over the measurement window."""
+    data = waveforms(code, vdd, temp, folder, header, netlist)
+    return period.measure(data["time"], data["v(clk)"], vdd, start=window_start())
+
+
+def workers(jobs):
+    """Runs side by side: one a core, at most MOST_WORKERS, and fewer where KATRO_WORKERS says so."""
+    limit = min(MOST_WORKERS, os.cpu_count() or 1)
+    try:
+        limit = min(limit, int(os.environ.get("KATRO_WORKERS", limit)))
+    except ValueError:
+        raise SimulationError("KATRO_WORKERS is not a whole number") from None
+    return max(1, min(limit, jobs))
+
+
+def side_by_side(function, items):
+    """function(item) for every item in a pool of one-thread ngspice runs, results in order.
+
+    The first failure cancels the runs not started yet and is raised once the
+    running ones end.
+    """
+    items = list(items)
+    pool = ThreadPoolExecutor(max_workers=workers(len(items)))
+    futures = [pool.submit(function, item) for item in items]
+    try:
+        return [future.result() for future in futures]
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    finally:
+        pool.shutdown(wait=True)

@@ -55,7 +55,13 @@ def load(path, stop=None, scale="time"):
     axis = data[:, 0]
     if np.any(np.diff(axis) < 0):
         raise WaveformError(f"{path}: {scale} runs backwards")
-    if stop is not None and axis[-1] < stop * (1 - 1e-6):
-        raise WaveformError(f"{path}: {scale} ends at {axis[-1]:.6g}, expected {stop:.6g}")
+    if stop is not None:
+        require_end(axis, stop, path, scale)
 
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def require_end(axis, stop, path, scale="time"):
+    """Refuse a run whose last point falls short of where it was meant to stop."""
+    if axis[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"{path}: {scale} ends at {axis[-1]:.6g}, expected {stop:.6g}")

@@ -64,9 +64,11 @@ def test_drift_with_a_point_missing_fails():
         bench.drift_figures({(1.8, 27.0): 1e6})
 
 
-def osc_file(path, true_period, code, duty=0.5):
-    time, value = square(true_period, duty, stop=25e-6)
-    return write_wrdata(path, time, **{"v(clk)": value, "v(ncode)": np.full_like(time, float(code))})
+def osc_file(path, true_period, code, duty=0.5, window=(12e-6, 25e-6), stop=25e-6):
+    time, value = square(true_period, duty, stop=stop)
+    columns = {"v(clk)": value, "v(ncode)": np.full_like(time, float(code)),
+               "v(nstart)": np.full_like(time, window[0]), "v(nstop)": np.full_like(time, window[1])}
+    return write_wrdata(path, time, **columns)
 
 
 def test_osc_post_prints_figures(tmp_path, monkeypatch, capsys):
@@ -85,4 +87,34 @@ def test_osc_post_prints_figures(tmp_path, monkeypatch, capsys):
 def test_osc_post_without_its_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert bench.main(["osc"]) == 1
+
+
+def test_osc_post_measures_inside_the_written_window(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, value = square(0.5e-6, 0.5, stop=30e-6)
+    slow_time, slow_value = square(1.0e-6, 0.5, stop=30e-6, start=16.3e-6)
+    value = np.where(time > 16e-6, np.interp(time, slow_time, slow_value), value)
+    columns = {"v(clk)": value, "v(ncode)": np.full_like(time, 32.0),
+               "v(nstart)": np.full_like(time, 18e-6), "v(nstop)": np.full_like(time, 30e-6)}
+    write_wrdata(tmp_path / "osc_first.txt", time, **columns)
+    bench.osc_post()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_osc_post_without_window_columns_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, value = square(1e-6, 0.5, stop=25e-6)
+    write_wrdata(tmp_path / "osc_first.txt", time, **{"v(clk)": value, "v(ncode)": np.full_like(time, 32.0)})
+    assert bench.main(["osc"]) == 1
+
+
+@pytest.mark.parametrize("window, stop", [((12e-6, 25e-6), 20e-6), ((25e-6, 12e-6), 25e-6)])
+def test_osc_post_with_a_cut_run_or_an_empty_window_fails(tmp_path, monkeypatch, window, stop):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    osc_file(tmp_path / "osc_first.txt", 1e-6, 32, window=window, stop=stop)
     assert bench.main(["osc"]) == 1
