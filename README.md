@@ -82,7 +82,7 @@ The project's own rows in the same run:
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-The planted fault that leaves the bias start-up injector on a mistyped net fails bias_startup in the same run, as it must.
+The planted fault that leaves the bias start-up injector on a mistyped net fails bias_startup in the same run, as it must. A second planted fault, tests/faults/io_count.patch, types the I_o count as 48 units in place of 64, which must fail trim_every_corner at ff.
 
 ## Use
 
@@ -92,14 +92,19 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make osc` | the main job: the osc bench of the whole macro at tt |
 | `make test` | the tests: pytest, then `signoff run signoff/katro.toml` whole, then signoff/pending |
+| `make split` | the period of the whole macro split into its terms at ss, at 1.4 and 1.8 V |
+| `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
+| `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
+
+The last two are records and are not run by CI. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the core and the top that join them |
-| benches/ | ngspice decks of the specification's benches and the block benches |
+| benches/ | ngspice decks of the specification's benches and the block benches, and the configuration and scripts of the records in doc/ |
 | katro_trim/ | the production trim procedure, the period measurement and the command benches |
 | tests/ | pytest tests, with their own input files in tests/cases/ |
 | signoff/ | the configuration, the locked corners and rows, and the pending list |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
