@@ -13,29 +13,43 @@ CONFIG = "signoff/katro.toml"
 CORES = 3
 LEAST_MARGIN = 4
 
-LINE = re.compile(r"^osc (\w+) (.*?): (.*)$")
-SAMPLE = re.compile(r"sample[= ]?(\d+)")
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
-def parse(text, corner):
+def printed(path):
+    found = {}
+    if path.is_file():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return found
+
+
+def collect(out, corner, count):
+    """Figures of each sample from the deck's log and the post's log."""
     samples = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) != corner:
-            continue
-        where = SAMPLE.search(match.group(2))
-        if not where:
-            continue
-        pairs = (item.split("=", 1) for item in match.group(3).split(", "))
-        samples[int(where.group(1))] = {key: float(value) for key, value in pairs}
+    for index in range(1, count + 1):
+        folder = out / "spec" / "osc" / f"{corner}_sample_{index}"
+        figures = printed(folder / "run.log")
+        figures.update(printed(folder / "post.log"))
+        if "oscillates" in figures:
+            samples[index] = figures
     return samples
+
+
+def cell(figures, name, digits=5):
+    return f"{figures[name]:.{digits}g}" if name in figures else "none"
 
 
 def write(path, corner, count, command, started, samples):
     margins = {index: figures["margin_codes"] for index, figures in samples.items() if "margin_codes" in figures}
     values = list(margins.values())
-    under = sorted(index for index, value in margins.items() if value < LEAST_MARGIN)
-    stopped = sorted(index for index, figures in samples.items() if figures.get("oscillates") != 1)
+    under = [index for index, value in margins.items() if value < LEAST_MARGIN]
+    stopped = sorted(index for index, figures in samples.items() if figures["oscillates"] != 1)
     title = f"Trim margin under mismatch at {corner}"
     lines = [
         title,
@@ -44,35 +58,38 @@ def write(path, corner, count, command, started, samples):
         f"The osc bench ran {count} mismatch samples of the whole macro at the {corner} corner, on the",
         "schematic, with fixed seeds. Each sample is measured at code 32 and at code 63, and the",
         "margin is the distance in codes from the code that reaches 1.000 MHz to the nearer end of",
-        f"the range. The locked row mismatch_trim_margin asks for at least {LEAST_MARGIN} codes at ss only.",
+        "the range, negative when that code lies outside 0 to 63. The locked row",
+        f"mismatch_trim_margin asks for at least {LEAST_MARGIN} codes at ss only.",
         "",
         f"The run was ``{command}``, started at {started:%Y-%m-%d %H:%M} UTC.",
         "",
+        "========================== ==========",
+        "Quantity                   Value",
+        "========================== ==========",
+        f"samples that oscillate     {count - len(stopped)} of {count}",
+        f"samples with a margin      {len(values)} of {count}",
     ]
     if values:
         lines += [
-            "======================== =========",
-            "Quantity                 Value",
-            "======================== =========",
-            f"samples with a margin    {len(values)} of {count}",
-            f"least margin (codes)     {min(values):.2f}",
-            f"greatest margin (codes)  {max(values):.2f}",
-            f"mean (codes)             {statistics.mean(values):.2f}",
-            f"standard deviation       {statistics.stdev(values) if len(values) > 1 else 0.0:.2f}",
-            f"samples under {LEAST_MARGIN} codes     {len(under)}",
-            "======================== =========",
-            "",
+            f"least margin (codes)       {min(values):.2f}",
+            f"greatest margin (codes)    {max(values):.2f}",
+            f"median margin (codes)      {statistics.median(values):.2f}",
+            f"standard deviation (codes) {statistics.stdev(values) if len(values) > 1 else 0.0:.2f}",
+            f"samples under {LEAST_MARGIN} codes       {len(under)}",
         ]
+    lines += ["========================== ==========", ""]
     if stopped:
-        lines += [f"Samples that did not oscillate: {', '.join(map(str, stopped))}.", ""]
-    lines += ["====== ========== ======== ============", "Sample f_mhz      code 63  margin_codes", "====== ========== ======== ============"]
-    for index in sorted(samples):
-        figures = samples[index]
-        second = next((value for key, value in figures.items() if key.startswith("f_code")), None)
-        cells = [f"{figures.get('f_mhz', float('nan')):.5g}", "" if second is None else f"{second:.5g}",
-                 f"{margins[index]:.2f}" if index in margins else "none"]
-        lines.append(f"{index:<6} {cells[0]:<10} {cells[1]:<8} {cells[2]}")
-    lines += ["====== ========== ======== ============", ""]
+        lines += [f"Samples whose clock did not oscillate at code 32: {', '.join(map(str, stopped))}.", ""]
+
+    header = ["Sample", "oscillates", "f_mhz", "f_code63_mhz", "margin_codes", "power_uw"]
+    rows = [[str(index), cell(figures, "oscillates"), cell(figures, "f_mhz"), cell(figures, "f_code63_mhz"),
+             f"{margins[index]:.2f}" if index in margins else "none", cell(figures, "power_uw", 4)]
+            for index, figures in sorted(samples.items())]
+    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines += [rule, " ".join(f"{text:<{width}}" for text, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(f"{text:<{width}}" for text, width in zip(row, widths)).rstrip() for row in rows]
+    lines += [rule, ""]
     path.write_text("\n".join(lines))
 
 
@@ -80,14 +97,16 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: benches/mismatch.py CORNER SAMPLES OUTPUT")
     corner, count, output = argv[0], int(argv[1]), ROOT / argv[2]
-    command = ["signoff", "sim", CONFIG, "osc", "--corner", corner, "--samples", str(count), "-j", str(CORES)]
+    out = ROOT / "build" / "mismatch" / corner
+    command = ["signoff", "sim", CONFIG, "osc", "--corner", corner, "--samples", str(count), "-j", str(CORES),
+               "--out", str(out.relative_to(ROOT))]
     started = datetime.now(timezone.utc)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / f"mismatch_{corner}.log").write_text(result.stdout + result.stderr)
-    samples = parse(result.stdout, corner)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+    samples = collect(out, corner, count)
     if len(samples) != count:
-        print(f"{len(samples)} of {count} samples printed figures, see build/mismatch_{corner}.log", file=sys.stderr)
+        print(f"{len(samples)} of {count} samples printed figures, see {out / 'sim.log'}", file=sys.stderr)
         return 1
     write(output, corner, count, " ".join(command), started, samples)
     return 0
