@@ -26,7 +26,11 @@ and the procedure's single step of one code cannot reach the code 9 that the fit
 Because the unpatched macro already misses at ff, the planted fault io_count (I_o typed
 as 48 units) cannot show a passing row turned into a failing one there. With the fault,
 the same bench reads 2.1836 MHz at mid code and 1.4816 MHz at code 0 (run at 16:05 UTC
-in a patched copy of the worktree). The fault entry stands, and catches as intended
+in a patched copy of the worktree). In the patched copy that ``signoff run
+signoff/katro.toml --only faults -j 3`` made at 17:19 UTC, trim_every_corner read 1.4816
+MHz at ff (code 0), 1.1499 MHz at tt (code 0) and 0.9851 MHz at ss (code 5). That run
+was stopped before its clean pass, so signoff gave no verdict on the fault. The fault
+entry stands, and catches as intended
 once the circuit trims at ff again.
 
 Not mended here, since the netlists belong to the circuit work. A timing capacitor
