@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout test pytest signoff sensitivity clean
+.PHONY: osc layout test pytest signoff sensitivity crossings mismatch-ff split clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -31,6 +31,17 @@ sensitivity:
 	signoff sim benches/sensitivity.toml sensitivity --corner ss --samples 0
 	$(PYTHON) benches/sensitivity.py rank $(SENSITIVITY).pelgrom/spec/pelgrom/ss/pelgrom.json \
 		$(SENSITIVITY).sensitivity/spec/sensitivity/ss/sensitivity.json
+
+# records kept in doc/, run by hand and never in CI
+crossings:
+	$(PYTHON) benches/crossings.py
+
+mismatch-ff:
+	$(PYTHON) benches/mismatch.py ff 30 doc/mismatch_ff.rst
+
+# the split bench has no row, so only signoff sim runs it
+split:
+	signoff sim $(CONFIG) split --corner ss --samples 0
 
 clean:
 	rm -rf build .pytest_cache
