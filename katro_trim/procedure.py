@@ -7,8 +7,8 @@ from . import law
 TARGET_HZ = 1.0e6
 
 # nominal b, four loop delays less the lead of the v-to-i's source capacitance, from
-# codes 24 and 32 of the trim bench on the schematic at tt and ss
-B_NOMINAL = -0.02e-6
+# two codes of the trim bench on the extracted core at tt, ss and ff (38, 52 and 32 ns)
+B_NOMINAL = 0.04e-6
 
 
 @dataclass
