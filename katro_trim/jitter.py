@@ -27,7 +27,6 @@ NETLIST_FOLDER = Path(__file__).resolve().parent.parent / "netlist"
 VCAP = "v(xkatro.xcore.vcap)"
 COMPARATOR = "v(xkatro.xcore.ix)"
 CLAMP_CENTRE = "v(xkatro.xcore.xschmitt.vr)"
-PROBES = (VCAP, COMPARATOR, CLAMP_CENTRE)
 
 
 class NoiseError(RuntimeError):
@@ -149,9 +148,17 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
     return rms(frequency, output, upper=1 / (2 * loop_delay)) / gain
 
 
+def clamp_centre_probe(netlist):
+    """The clamp centre's name in the netlist: the extraction flattens xschmitt.vr to xschmitt_vr."""
+    text = Path(netlist).read_text().lower()
+    return CLAMP_CENTRE if ".subckt katro_schmitt " in text else CLAMP_CENTRE.replace("xschmitt.vr", "xschmitt_vr")
+
+
 def transient(folder, vdd, temp, header, netlist):
     """The macro at code 32 with vcap and the comparator node, over its measurement window."""
-    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=PROBES)
+    centre = clamp_centre_probe(netlist)
+    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, centre))
+    data[CLAMP_CENTRE] = data.pop(centre)
     window = data["time"] >= macro.window_start()
     return {name: values[window] for name, values in data.items()}
 

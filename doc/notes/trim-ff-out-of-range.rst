@@ -36,3 +36,9 @@ once the circuit trims at ff again.
 Not mended here, since the netlists belong to the circuit work. A timing capacitor
 about a fifth larger, or an I_o count about a fifth higher, would bring the mid-code
 error back to where the trim range was sized.
+
+The timing capacitor was then resized from the trim on the extracted core. At 24.1 um
+square the extracted core trims to code 21 at tt, 42 at ss and 3 at ff (``signoff sim
+signoff/katro.toml trim --samples 0``, 17:21 to 17:30, extracted core), so the side was
+set to 24.6 um, which puts tt near code 25, ss near 46 and ff near 6. The same runs give
+B of 38, 52 and 32 ns at tt, ss and ff, and B_NOMINAL is now 40 ns.
