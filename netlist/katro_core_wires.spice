@@ -9,7 +9,7 @@ cw_sink xr.sink vss 9.7f
 
 .subckt katro_vtoi_wired vdd vss vcap ifold src ix
 xv vdd vss vcap ifold src ix katro_vtoi
-cw_fold xv.fold vss 54.3f
+cw_fold xv.fold vss 54.2f
 cw_src src vss 31.5f
 cw_r1 xv.r1 vss 1.0f
 cw_r2 xv.r2 vss 1.0f
@@ -37,21 +37,21 @@ cw_r22 xv.r22 vss 1.0f
 
 .subckt katro_schmitt_wired vdd vss ix io ii ib1 ib2 up upb clk
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt
-cw_b xs.b vss 19.4f
+cw_b xs.b vss 19.3f
 cw_c xs.c vss 15.3f
-cw_n1 xs.n1 vss 33.9f
+cw_n1 xs.n1 vss 34.3f
 cw_n2 xs.n2 vss 14.2f
-cw_ga xs.ga vss 11.3f
-cw_gv xs.gv vss 17.3f
-cw_vf xs.vf vss 42.1f
+cw_ga xs.ga vss 11.9f
+cw_gv xs.gv vss 20.5f
+cw_vf xs.vf vss 42.6f
 cw_vr xs.vr vss 4.4f
 .ends katro_schmitt_wired
 
 .subckt katro_core_wired vdd vss ichg idis io ii ifold ib1 ib2 isink clk
 xc vdd vss ichg idis io ii ifold ib1 ib2 isink clk katro_core
 * 49 ff of it is what magic finds between the plates of xc beside the mim model
-cw_vcap xc.vcap vss 73.8f
-cw_ix xc.ix vss 23.9f
+cw_vcap xc.vcap vss 78.2f
+cw_ix xc.ix vss 24.7f
 cw_up xc.up vss 29.0f
 cw_upb xc.upb vss 27.2f
 .ends katro_core_wired

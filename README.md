@@ -64,57 +64,48 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone at 13:16 on 2026-12-25, on the schematic (transistors with estimated wire loads, no layout extracted yet), at the corners tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` of RUNREF, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0047 MHz | met |
-| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9981 to 1.0047 MHz | met |
-| Error at mid code before trim | reported | −14.4% (ss) to +35.3% (ff), +5.4% at tt | reported |
-| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.38 to 3.99%, worst at ss | met |
-| Supply pushing after trim | stretch, 0.5 %/V | 3.8 to 6.4 %/V | missed (stretch) |
+| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0030 MHz at code 25 | met |
+| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9969 MHz (ss, code 46) to 1.0063 MHz (ff, code 6) | met |
+| Error at mid code before trim | reported | −12.4% (ss) to +36.4% (ff), +7.9% at tt | reported |
+| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 2.89% (ff), 3.32% (tt), 4.12% (ss, 1.4 V, 70 C) | open |
+| Supply pushing after trim | stretch, 0.5 %/V | 0.51 to 4.59 %/V | missed (stretch) |
 | Every mismatch sample oscillates, ss, 30 samples | all | 30 of 30 | met |
-| Trim margin at mid code, ss, 30 samples | at least 4 codes | −0.3 to +15.9 codes, 3 samples under 4 | open |
-| Start-up to within 2% of final frequency | at most 20 us | 2.2 to 2.9 us | met |
-| Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.7 to 50.0% | met |
-| Power at codes 0, 32 and 63, tt | at most 30 uW | 13.6 to 16.5 uW | met |
-| Bias start-up with the DAC as load | at most 5 us | 2.8 to 4.3 us | met |
+| Trim margin at mid code, ss, 30 samples | at least 4 codes | 4.46 to 22.8 codes | met |
+| Start-up to within 2% of final frequency | at most 20 us | 2.38 to 2.96 us | met |
+| Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.7 to 50.2% | met |
+| Power at codes 0, 32 and 63, tt | at most 30 uW | 17.9 to 20.9 uW | met |
+| Bias start-up with the DAC as load | at most 5 us | 3.07 to 4.46 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
-| Period jitter, estimated from .noise | stretch, 0.1% | 0.44 to 0.47% rms | missed (stretch) |
+| Period jitter, estimated from .noise | stretch, 0.1% | 0.41 to 0.43% rms | missed (stretch) |
 | Model against transistors | at most 2% | no model yet | open |
-| Core area | reported | not drawn yet | open |
+| Core area | reported | 10,810 um² | reported |
 
 The project's own rows in the same run:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Schmitt trigger delay per edge, nine drift points (block bench) | at most 25 ns | 20.8 to 33.8 ns | open |
+| Schmitt trigger delay per edge, nine drift points (block bench with the extracted wire loads) | at most 25 ns | 24.0 to 34.1 ns | open |
 | Largest DAC step | at most 2% | 1.55% | met |
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-The planted fault that leaves the bias start-up injector on a mistyped net fails bias_startup in the same run, as it must. A second planted fault, tests/faults/io_count.patch, types the I_o count as 48 units in place of 64, which must fail trim_every_corner at ff.
+FAULTS_LINE
 
 ### Drawn core
 
-The figures below come from the extracted layout of the core (Magic's extraction, capacitance only) with the bias and the DAC as schematics, from runs of 16:17 to 17:21 on 2026-12-25. Whole runs of signoff/katro.toml have not been made on the extracted core yet.
+The whole `signoff run signoff/katro_core.toml` of the same CI run CORERESULT. The core measures 85.1 x 127.1 um, and its extraction holds WIRING of wiring capacitance. The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (73.8 fF, of which 49 fF lies between the plates of the timing capacitor beside its model), ifold (69.8 fF), fold (54.3 fF) and vf (42.1 fF), from the extraction of 17:00.
+
+Figures of the schematic against the extraction, at tt and code 32 (osc bench), and the mismatch margin at ff, which no row binds:
 
 | Figure | Run | Result |
 |---|---|---|
-| DRC, LVS, extraction, core_duty at tt, ss and ff | `signoff run -j 2 signoff/katro_core.toml`, 17:07 | SIGNOFF PASS |
-| Core area | same run | 10,810 um² (85.1 x 127.1 um) |
-| Wiring capacitance | `signoff run signoff/katro_core.toml --only drc,lvs,pex`, 17:00 | 600 fF |
-| Duty cycle at mid code, core bench | `signoff run -j 2 signoff/katro_core.toml`, 17:07 | 49.94% (tt) to 50.12% (ff) |
-| Frequency at mid code, core bench | `signoff sim signoff/katro_core.toml core`, 16:59 to 17:03 | 1.064 MHz (tt), 0.861 MHz (ss), 1.304 MHz (ff) |
-| Frequency, duty and power at code 32, osc bench, tt | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --at code=32`, 17:10 | 1.075 MHz, 49.94%, 17.1 uW |
-| The same on the schematic, without wire loads | the same with `--schematic`, 16:17 | 1.303 MHz, 50.00%, 16.5 uW |
-| Frequency after trim | `signoff sim signoff/katro.toml trim --corner C --samples 0`, 17:03 to 17:21 | 1.0031 MHz at code 25 (tt), 1.0023 MHz at code 47 (ss), 1.0005 MHz at code 5 (ff) |
-| Start-up to within 2% of final frequency, ff | `signoff sim signoff/katro.toml startup --corner ff --samples 0`, 17:21 | 3.47 us |
-| Schmitt trigger delay per edge with the extracted wire loads, tt, nine drift points (block bench) | `signoff sim -j 2 signoff/katro.toml schmitt_delay --corner tt --samples 0`, 17:15 | 40.9 to 45.2 ns, against 25 ns |
-
-The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (73.8 fF, of which 49 fF lies between the plates of the timing capacitor beside its model), ifold (69.8 fF), fold (54.3 fF) and vf (42.1 fF).
-
-The planted layout fault, which draws R's segments 9.8 um long, moves the trimmed frequency at tt to 1.173 MHz at code 0 on its extraction (`signoff sim signoff/katro.toml trim --corner tt --samples 0` in a patched copy, 17:12). The installed LVS reports the shortened resistor as well.
+| Frequency at code 32, schematic without wire loads | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --schematic`, OSCSCHTIME | OSCSCH |
+| Frequency at code 32, extracted core | the whole run above | OSCX |
+| Margin at mid code, ff, 30 mismatch samples | `make mismatch-ff`, MMFFTIME, extracted core | MMFF |
 
 ## Use
 
