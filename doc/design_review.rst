@@ -6,10 +6,11 @@ specification and the plan alone. Each finding below is a failing case worked th
 the plan. The table gives its severity, the fix taken in the design or the reason
 for none, and the bench or run that covers it. The figures in the failing cases
 are the reviews' hand calculations from the kit's model parameters, not
-simulations. The status column gives figures of the schematic from the whole
-signoff run of 13:16 on 2026-12-25 (.ci/run on a clean clone), except the loop
-delay at tt before and after the input mirror was removed (46 and 26 ns), which
-come from signoff sim runs of the schmitt_delay block bench on the schematic.
+simulations. The status column gives figures from the whole signoff run of 17:32 on
+2026-12-25, with the drawn core extracted and the bias and the DAC as schematics,
+except the loop delay at tt before and after the input mirror was removed (46 and
+26 ns), which come from signoff sim runs of the schmitt_delay block bench on the
+schematic.
 
 Plan review
 -----------
@@ -43,7 +44,8 @@ Plan review
      - The comparator node is clamped to a small swing around a bias-derived level,
        with gain after the clamp, and I_o is steered straight into it.
      - loop_delay at the nine drift points, drift, pushing
-     - open: t_d is 20.8 to 33.8 ns against 25 ns, listed. Drift (3.4 to 4.0%) is met
+     - open: t_d is 24.0 to 34.1 ns against 25 ns with the extracted wire loads, and drift
+       reads 2.89 to 4.12% against 4%, both listed
    * - R3
      - Each edge's delay counts twice, so T = 2·C·ΔV/I_chg + 4·t_d.
      - blocks
@@ -67,7 +69,7 @@ Plan review
      - I_chg, I_o and I_I are unit counts of one NMOS array in the DAC. Blocks pass
        currents and make their own gate voltages. The budget is σ ≤ 2% at mid code.
      - mismatch_trim_margin, bias_startup with the DAC as load
-     - open: 3 of 30 samples under 4 codes, listed
+     - met: 4.46 to 22.8 codes over 30 samples
    * - R6
      - The startup bench can't judge its row inside a 25 us run, and a crossing
        measure of the supply at 1.4 V can fail silently at ss.
@@ -79,15 +81,16 @@ Plan review
    * - R7
      - The planned resistor fault is caught only if it is large.
      - minor
-     - The fault draws R at 0.69 um in place of 0.35 um, which halves it.
-     - the fault entry, with the layout
-     - not built yet
+     - The fault draws R's segments 9.8 um long in place of 19.6 um, which halves R
+       and keeps its device class (see T2).
+     - the fault r_segment_length
+     - built
    * - R8
      - The jitter estimate counting only R's noise is 2 to 7 times optimistic.
      - minor
      - The estimate counts every device that carries threshold current.
      - jitter
-     - estimated, 0.44 to 0.47% rms against the stretch goal of 0.1%
+     - estimated, 0.41 to 0.43% rms against the stretch goal of 0.1%
    * - R9
      - The pfet source-gate voltages of the plan disagreed with the measured ones.
      - minor
@@ -117,7 +120,8 @@ Second review
        the thresholds are the DAC's I_I units and I_I + I_o units, so neither a mirror
        lag nor a mirror gain error remains.
      - loop_delay, mismatch_trim_margin
-     - open: the input mirror is gone, t_d fell from 46 to 26 ns at tt, listed
+     - open: the input mirror is gone, t_d fell from 46 to 26 ns at tt, and is 24.0 to
+       34.1 ns with the extracted wire loads, listed
    * - S2
      - A part whose right code is 32 is measured twice at code 32, and a two-point fit
        at one code is singular.
@@ -134,7 +138,8 @@ Second review
        and the schematic keeps its wire loads, updated from extraction, in a file that
        LVS doesn't read.
      - trim, drift after extraction
-     - not built yet, listed in signoff/pending
+     - built: every bench of signoff/katro.toml runs the extracted core, and
+       netlist/katro_core_wires.spice holds the extracted loads
    * - S4
      - margin_codes as a distance to the nearer end scores a sample outside the range
        as inside it, and a signed error_pct passes a one-sided limit when negative.
@@ -171,7 +176,7 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        stay where they were. The drains of the units hold about 40 fF on src, which
        replaced the 40 fF MIM that had balanced xn's gate charge.
      - osc and trim at ss, the crossing ff at 1.4 V
-     - STATUS_T1
+     - built: every sample oscillates at ss on the extracted core, and ss trims at code 46
    * - T2
      - With the core's layout key every bench runs the extracted core, so a fault
        typed into the core's schematic is never simulated, and a resistor drawn
@@ -191,7 +196,7 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        capacitance through the wire-load file, and the model will carry the V-to-I's
        lag and t_d at each corner's own slope.
      - model_agreement
-     - STATUS_T3
+     - open: the wire-load file carries the extracted capacitance, the model is not built yet, listed
    * - T4
      - The drift row counts the trim residual, which changes whenever extraction
        moves the frequency. The same physical drop of 3.83% reads 3.38% or 4.31%
@@ -200,7 +205,7 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
      - The drift bench also prints the largest error from the trimmed frequency
        itself, and the schematic aims at 2.8% there.
      - drift, its figure drift_from_trim_pct
-     - STATUS_T4
+     - built: 3.83% from the trimmed frequency at ss, 4.12% from 1 MHz, listed
    * - T5
      - The known mismatch sources explain about 2% of the measured 3.7% σ, so the
        planned steps could not reach the budget, and ss must need code 50 or less.
@@ -209,4 +214,4 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        Mismatch sensitivity of the mid-code period). The capacitor is sized so that ss needs a code near 48
        on the extracted core.
      - mismatch_trim_margin, trim_every_corner
-     - STATUS_T5
+     - built: the ranking sums to 3.21% of T, and all 30 samples lie 4.46 codes or more inside the range on the extracted core

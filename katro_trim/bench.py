@@ -65,6 +65,7 @@ def drift_bench():
     error, pushing = drift_figures(frequency)
     figure("code", result.code)
     figure("error_pct", error)
+    figure("drift_from_trim_pct", drift_from_trim(frequency))
     figure("pushing_pct_per_v", pushing)
 
 
@@ -83,6 +84,14 @@ def drift_figures(frequency):
         for temp in DRIFT_TEMP
     )
     return error, pushing
+
+
+def drift_from_trim(frequency):
+    """Largest absolute error from the trimmed frequency itself, which leaves out the trim residual."""
+    if (TRIM_VDD, TRIM_TEMP) not in frequency:
+        raise period.MeasurementError("the trim point is missing from the drift points")
+    trimmed = frequency[TRIM_VDD, TRIM_TEMP]
+    return max(abs(value / trimmed - 1) * 100 for value in frequency.values())
 
 
 def corner_vdd():

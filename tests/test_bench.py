@@ -59,6 +59,23 @@ def test_pushing_takes_the_worst_temperature():
     assert pushing == pytest.approx(1.0, rel=1e-6)
 
 
+def test_drift_from_trim_leaves_out_the_residual_in_either_order():
+    points = [(vdd, temp) for vdd in bench.DRIFT_VDD for temp in bench.DRIFT_TEMP]
+    errors = {point: 1.0 for point in points}
+    errors[1.4, 70.0] = -2.0
+    errors[1.98, 0.0] = 2.5
+    # trimmed 1% fast: -2% lies 2.97% under it, +2.5% only 1.49% over it
+    forward = bench.drift_from_trim(drift_points(errors))
+    backward = bench.drift_from_trim(drift_points(dict(reversed(list(errors.items())))))
+    assert forward == pytest.approx(300 / 101, rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
+def test_drift_from_trim_without_the_trim_point_fails():
+    with pytest.raises(period.MeasurementError):
+        bench.drift_from_trim({(1.4, 0.0): 1e6})
+
+
 def test_drift_with_a_point_missing_fails():
     with pytest.raises(period.MeasurementError):
         bench.drift_figures({(1.8, 27.0): 1e6})
