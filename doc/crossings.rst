@@ -24,11 +24,11 @@ Runs
 
 Each crossing is one run of signoff sim with every bench, on the schematic:
 
-- ss_1p98v, 2026-12-25 16:15 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ss_1p98v --samples 0 -j 3 --at vdd=1.98 --at temp=0 --out build/crossings/ss_1p98v``
-- ff_1p4v, 2026-12-25 16:16 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ff_1p4v --samples 0 -j 3 --at vdd=1.4 --at temp=70 --out build/crossings/ff_1p4v``
-- ss_rc_low, 2026-12-25 16:17 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ss_rc_low --samples 0 -j 3 --at vdd=1.4 --at temp=0 --out build/crossings/ss_rc_low``
-- ff_rc_high, 2026-12-25 16:18 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ff_rc_high --samples 0 -j 3 --at vdd=1.98 --at temp=70 --out build/crossings/ff_rc_high``
-- tt_1p4v_70c, 2026-12-25 16:20 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner tt_1p4v_70c --samples 0 -j 3 --at vdd=1.4 --at temp=70 --out build/crossings/tt_1p4v_70c``
+- ss_1p98v, 2026-12-25 17:58 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ss_1p98v --samples 0 -j 3 --at vdd=1.98 --at temp=0 --out build/crossings/ss_1p98v``
+- ff_1p4v, 2026-12-25 18:00 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ff_1p4v --samples 0 -j 3 --at vdd=1.4 --at temp=70 --out build/crossings/ff_1p4v``
+- ss_rc_low, 2026-12-25 18:01 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ss_rc_low --samples 0 -j 3 --at vdd=1.4 --at temp=0 --out build/crossings/ss_rc_low``
+- ff_rc_high, 2026-12-25 18:02 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner ff_rc_high --samples 0 -j 3 --at vdd=1.98 --at temp=70 --out build/crossings/ff_rc_high``
+- tt_1p4v_70c, 2026-12-25 18:04 UTC: ``signoff sim benches/crossings.toml bias dac ramp schmitt schmitt_delay vtoi --corner tt_1p4v_70c --samples 0 -j 3 --at vdd=1.4 --at temp=70 --out build/crossings/tt_1p4v_70c``
 
 Working blocks
 --------------
@@ -59,15 +59,15 @@ schmitt       hyst_ua            0.608 to 0.672 hysteresis I_o of 0.64 uA within
 schmitt_delay td_ns              at most 25     loop_delay row
 ============= ================== ============== ============================================================================
 
-=============== ==================== ============================= ============================= =========================== =================
-Block           ss_1p98v             ff_1p4v                       ss_rc_low                     ff_rc_high                  tt_1p4v_70c
-=============== ==================== ============================= ============================= =========================== =================
-Bias            works                works                         works                         misses start_us             works
-Trim DAC        works                works                         works                         works                       works
-V-to-I          misses lag_top_ns    misses lag_top_ns, lag_bot_ns misses lag_top_ns, lag_bot_ns misses swing_mv, lag_top_ns misses lag_top_ns
-Ramp            works                works                         works                         works                       works
-Schmitt trigger misses ixl_ua, td_ns misses ixl_ua, hyst_ua        misses td_ns                  misses ixl_ua               misses td_ns
-=============== ==================== ============================= ============================= =========================== =================
+=============== ============ ==================== ============================= ==================== =================
+Block           ss_1p98v     ff_1p4v              ss_rc_low                     ff_rc_high           tt_1p4v_70c
+=============== ============ ==================== ============================= ==================== =================
+Bias            works        works                works                         misses start_us      works
+Trim DAC        works        works                works                         works                works
+V-to-I          works        misses lag_top_ns    misses lag_top_ns, lag_bot_ns misses swing_mv      misses lag_top_ns
+Ramp            works        works                works                         works                works
+Schmitt trigger misses td_ns misses ixl_ua, td_ns misses td_ns                  misses ixl_ua, td_ns misses td_ns
+=============== ============ ==================== ============================= ==================== =================
 
 Figures
 -------
@@ -80,12 +80,12 @@ Figure          ss_1p98v   ff_1p4v    ss_rc_low  ff_rc_high tt_1p4v_70c
 =============== ========== ========== ========== ========== ===========
 ireffin         2.4708e-07 3.5087e-07 3.2826e-07 2.6051e-07 3.0816e-07
 ichgfin         7.7929e-07 1.1479e-06 1.0322e-06 8.5459e-07 1.0064e-06
-tref            1.0661e-05 1.0622e-05 1.1123e-05 1.0698e-05 1.0894e-05
-tchg            1.1964e-05 1.1611e-05 1.2117e-05 1.2086e-05 1.2035e-05
+tref            1.0661e-05 1.0626e-05 1.1137e-05 1.0698e-05 1.0898e-05
+tchg            1.2013e-05 1.1657e-05 1.2192e-05 1.2137e-05 1.2091e-05
 isupfin         5.6109e-07 7.8487e-07 7.4345e-07 5.839e-07  6.8883e-07
-start_us        4.8933     1.6112     2.1174     5.0157     2.0346
-iref_start_us   3.5906     0.62243    1.1235     3.6273     0.89416
-ichg_start_us   4.8933     1.6112     2.1174     5.0157     2.0346
+start_us        4.9423     1.657      2.1922     5.0666     2.0914
+iref_start_us   3.5906     0.62558    1.1369     3.6271     0.89821
+ichg_start_us   4.9423     1.657      2.1922     5.0666     2.0914
 ibias_ua        0.24708    0.35087    0.32826    0.26051    0.30816
 ichg_ua         0.77929    1.1479     1.0322     0.85459    1.0064
 ibias_sup_ua    0.56109    0.78487    0.74345    0.5839     0.68883
@@ -104,11 +104,11 @@ Figure       ss_1p98v ff_1p4v ss_rc_low ff_rc_high tt_1p4v_70c
 ichg_ua      0.77929  1.1479  1.0322    0.85459    1.0064
 idis_ua      0.77844  1.149   1.0343    0.85338    1.0074
 io_ua        0.5189   0.76614 0.68956   0.56898    0.67167
-ii_ua        0.25891  0.38253 0.34407   0.28408    0.33528
+ii_ua        0.16157  0.23888 0.21471   0.1774     0.20931
 ifold_ua     0.389    0.57446 0.51694   0.42662    0.50358
 isink_ua     0.53855  0.78531 0.71431   0.58448    0.68762
 ib1_ua       0.19391  0.2866  0.2577    0.21283    0.25117
-ib2_ua       0.19391  0.2866  0.2577    0.21283    0.25117
+ib2_ua       0.45396  0.67033 0.60326   0.49782    0.58764
 chg_over_io  1.5018   1.4983  1.4969    1.502      1.4984
 dis_over_io  1.5002   1.4997  1.5       1.4999     1.4998
 freq_ratio   1.501    1.499   1.4985    1.5009     1.4991
@@ -122,7 +122,7 @@ idis63_ua    1.0267   1.5154  1.3642    1.1254     1.3287
 io0_ua       0.5189   0.76614 0.68956   0.56898    0.67167
 io63_ua      0.5189   0.76614 0.68956   0.56898    0.67167
 step_max_pct 1.5471   1.5473  1.5474    1.5467     1.5476
-step_min_pct 0.78437  0.78396 0.78333   0.78419    0.78426
+step_min_pct 0.78437  0.78396 0.78333   0.78418    0.78426
 span_63_0    1.9697   1.9693  1.9687    1.9696     1.9696
 ============ ======== ======= ========= ========== ===========
 
@@ -165,10 +165,10 @@ ptat_scale    0.91004     1.1433      0.91004    1.1433      1.1433
 ix_mid_ua     0.57993     0.72102     0.56676    0.73344     0.72016
 ix_err_03_pct 0.0026705   0.0052523   0.0051778  0.0032596   0.0050003
 ix_err_07_pct -0.0034497  -0.0085901  -0.0067008 -0.0053133  -0.007927
-t_top         1.9145e-06  1.8057e-06  1.7366e-06 2.0556e-06  1.9254e-06
-t_bot         3.6809e-06  3.8228e-06  3.7544e-06 3.7298e-06  3.7666e-06
-lag_top_ns    15.663      17.432      19.199     15.42       17.099
-lag_bot_ns    8.5119      10.582      15.552     7.9325      9.6865
+t_top         1.9087e-06  1.8019e-06  1.7342e-06 2.0479e-06  1.92e-06
+t_bot         3.6705e-06  3.8149e-06  3.7494e-06 3.7178e-06  3.757e-06
+lag_top_ns    9.8422      13.635      16.726     7.7006      11.741
+lag_bot_ns    -1.8021     2.6742      10.642     -4.1185     0.11146
 ============= =========== =========== ========== =========== ===========
 
 Ramp, bench ramp
@@ -179,48 +179,48 @@ Figure             ss_1p98v   ff_1p4v    ss_rc_low  ff_rc_high tt_1p4v_70c
 ================== ========== ========== ========== ========== ===========
 t_top              1.4012e-06 1.4012e-06 1.4016e-06 1.4011e-06 1.4013e-06
 t_bot              1.8011e-06 1.8013e-06 1.8014e-06 1.8011e-06 1.8013e-06
-va                 0.65189    0.61944    0.62033    0.65085    0.63512
-vb                 0.86175    0.88247    0.88634    0.85924    0.86928
-vtop               0.89323    0.92062    0.92622    0.8898     0.90356
-vbend              0.82677    0.8396     0.84198    0.825      0.83077
-vc                 0.86436    0.88578    0.88961    0.8623     0.87205
-vd                 0.65538    0.62052    0.6235     0.65336    0.63669
-ve                 0.65423    0.61847    0.62104    0.65223    0.63471
-vf                 0.8641     0.88154    0.88705    0.8606     0.86888
-ichg_chg_v         1.0578     0.89638    1.0577     0.89661    0.91501
-ichg_dis_v         1.052      0.88689    1.052      0.8869     0.90657
-idis_chg_v         0.33689    0.26743    0.33325    0.27077    0.26694
-idis_dis_v         0.33003    0.25962    0.32848    0.2604     0.25997
-slope_up_v_us      0.69956    0.87676    0.88671    0.69465    0.78052
-slope_dn_v_us      0.69663    0.8842     0.88702    0.69647    0.78455
-slope_mismatch_pct 0.41981    -0.84435   -0.034767  -0.26128   -0.51499
-slope_up_end_pct   -0.0068264 -2.7362    -0.0011535 -1.804     -1.8319
-step_top_mv        0.74496    1.6001     0.48901    1.5939     0.96174
-step_bot_mv        0.3058     0.59114    0.090186   0.51368    0.31888
-c_pf               1.2892     1.0222     1.0148     1.2939     1.1501
-ichg_step_mv       5.748      9.4887     5.705      9.7123     8.446
-idis_step_mv       -6.8569    -7.8144    -4.7746    -10.378    -6.9725
-ichg_room_v        0.92013    0.44035    0.33899    1.0412     0.44421
-ichg_max_v         1.0599     0.95965    1.061      0.93876    0.95579
-idis_min_v         0.32888    0.25875    0.32807    0.25932    0.2594
+va                 0.66392    0.63189    0.63162    0.6636     0.64564
+vb                 0.85673    0.87381    0.87595    0.85516    0.86092
+vtop               0.88564    0.90905    0.91259    0.88333    0.89256
+vbend              0.82459    0.83424    0.83521    0.82363    0.82542
+vc                 0.8606     0.87692    0.87917    0.85989    0.86353
+vd                 0.66964    0.6336     0.63485    0.66898    0.64753
+ve                 0.66891    0.63181    0.63251    0.66823    0.64578
+vf                 0.86172    0.87373    0.87684    0.85968    0.86106
+ichg_chg_v         1.0578     0.89648    1.0577     0.89687    0.91505
+ichg_dis_v         1.052      0.8869     1.052      0.88691    0.90657
+idis_chg_v         0.33692    0.26751    0.33326    0.27098    0.26698
+idis_dis_v         0.33007    0.25962    0.32848    0.26045    0.25998
+slope_up_v_us      0.64269    0.8064     0.81443    0.63853    0.71758
+slope_dn_v_us      0.63654    0.81104    0.8144     0.63638    0.71999
+slope_mismatch_pct 0.96251    -0.57416   0.0042566  0.33608    -0.33533
+slope_up_end_pct   -0.0052902 -2.3504    0.020962   -1.5726    -1.517
+step_top_mv        1.9942     1.4378     0.65022    3.1967     0.88734
+step_bot_mv        0.42492    0.5344     -0.0092297 0.57766    0.29726
+c_pf               1.4071     1.1129     1.1051     1.4119     1.2521
+ichg_step_mv       5.779      9.5777     5.702      9.9614     8.48
+idis_step_mv       -6.8465    -7.8894    -4.7742    -10.537    -7.0032
+ichg_room_v        0.92031    0.44808    0.33952    1.045      0.45101
+ichg_max_v         1.0597     0.95192    1.0605     0.93503    0.94899
+idis_min_v         0.32905    0.25891    0.3282     0.25949    0.25951
 ================== ========== ========== ========== ========== ===========
 
 Schmitt trigger, bench schmitt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-======= ======== ========== ========= ========== ===========
-Figure  ss_1p98v ff_1p4v    ss_rc_low ff_rc_high tt_1p4v_70c
-======= ======== ========== ========= ========== ===========
-vsup    1.98     1.4        1.4       1.98       1.4
-ixh     0.93353  0.93065    0.97255   0.93194    0.9558
-ixl     0.28867  0.93399    0.32426   0.29609    0.31161
-vixh    0.61173  0.4776     0.60674   0.49219    0.5128
-ixh_ua  0.93353  0.93065    0.97255   0.93194    0.9558
-ixl_ua  0.28867  0.93399    0.32426   0.29609    0.31161
-hyst_ua 0.64487  -0.0033341 0.64828   0.63584    0.6442
-idd_ua  3.6789   3.6778     3.3739    6.1294     3.3662
-vix_v   0.61172  0.4776     0.60674   0.49219    0.5128
-======= ======== ========== ========= ========== ===========
+======= ======== ======= ========= ========== ===========
+Figure  ss_1p98v ff_1p4v ss_rc_low ff_rc_high tt_1p4v_70c
+======= ======== ======= ========= ========== ===========
+vsup    1.98     1.4     1.4       1.98       1.4
+ixh     0.96521  0.94102 0.98565   0.91969    0.97643
+ixl     0.31986  0.29844 0.33558   0.28054    0.33145
+vixh    0.63779  0.50426 0.63668   0.50938    0.54365
+ixh_ua  0.96521  0.94102 0.98565   0.91969    0.97643
+ixl_ua  0.31986  0.29844 0.33558   0.28054    0.33145
+hyst_ua 0.64535  0.64258 0.65007   0.63914    0.64499
+idd_ua  5.1135   5.0571  4.908     6.4044     4.8488
+vix_v   0.63779  0.50426 0.63668   0.50938    0.54365
+======= ======== ======= ========= ========== ===========
 
 Schmitt trigger, bench schmitt_delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -229,13 +229,13 @@ Schmitt trigger, bench schmitt_delay
 Figure     ss_1p98v   ff_1p4v    ss_rc_low  ff_rc_high tt_1p4v_70c
 ========== ========== ========== ========== ========== ===========
 vsup       1.98       1.4        1.4        1.98       1.4
-ixl        0.28867    0.29018    0.32426    0.29609    0.31161
-ixh        0.93353    0.93065    0.97255    0.93194    0.9558
-txf        4.2931e-05 4.293e-05  4.2903e-05 4.2925e-05 4.2913e-05
-tuf        4.2959e-05 4.2954e-05 4.2933e-05 4.295e-05  4.2939e-05
-txr        4.3729e-05 4.3727e-05 4.376e-05  4.3728e-05 4.3747e-05
-tur        4.3761e-05 4.3749e-05 4.3797e-05 4.3749e-05 4.3776e-05
-td_fall_ns 28.21      24.08      29.78      25.29      26.5
-td_rise_ns 31.95      22.16      37.57      20.47      29.47
-td_ns      30.08      23.12      33.675     22.88      27.985
+ixl        0.31986    0.29844    0.33558    0.28054    0.33145
+ixh        0.96521    0.94102    0.98565    0.91969    0.97643
+txf        4.2906e-05 4.2923e-05 4.2894e-05 4.2937e-05 4.2897e-05
+tuf        4.2934e-05 4.2948e-05 4.2924e-05 4.2965e-05 4.2925e-05
+txr        4.3754e-05 4.3735e-05 4.377e-05  4.3718e-05 4.3763e-05
+tur        4.3789e-05 4.3762e-05 4.3807e-05 4.3743e-05 4.3796e-05
+td_fall_ns 28.11      25.18      29.58      27.62      27.24
+td_rise_ns 35         26.56      36.8       24.57      32.83
+td_ns      31.555     25.87      33.19      26.095     30.035
 ========== ========== ========== ========== ========== ===========
