@@ -28,12 +28,18 @@ rtrim3 trim3_source trim3 10k
 rtrim4 trim4_source trim4 10k
 rtrim5 trim5_source trim5 10k
 
-.save v(clk)
+* measurement window, written beside the waveform as in the osc bench
+.param window_start=12u window_stop=25u
+.csparam window_stop={window_stop}
+vstart nstart 0 {window_start}
+vstop nstop 0 {window_stop}
+
+.save v(clk) v(nstart) v(nstop)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 25u 0 2n
-wrdata core.txt v(clk)
+tran 1n $&window_stop 0 2n
+wrdata core.txt v(clk) v(nstart) v(nstop)
 .endc
 .end

@@ -143,8 +143,10 @@ def osc_post():
 
 def core_post():
     vdd = corner_vdd()
-    data = waveform.load(work_folder() / "core.txt", stop=OSC_WINDOW[1])
-    clock = period.measure(data["time"], data["v(clk)"], vdd, start=OSC_WINDOW[0], stop=OSC_WINDOW[1])
+    path = work_folder() / "core.txt"
+    data = waveform.load(path)
+    start, stop = osc_window(data, path)
+    clock = period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
     figure("oscillates", 1 if clock.oscillates else 0)
     if not clock.oscillates:
         return

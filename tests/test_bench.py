@@ -135,3 +135,23 @@ def test_osc_post_with_a_cut_run_or_an_empty_window_fails(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     osc_file(tmp_path / "osc_first.txt", 1e-6, 32, window=window, stop=stop)
     assert bench.main(["osc"]) == 1
+
+
+def test_core_post_prints_duty_and_frequency(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, value = square(2.0e-6, 0.42, stop=25e-6)
+    write_wrdata(tmp_path / "core.txt", time, **{"v(clk)": value, "v(nstart)": np.full_like(time, 12e-6),
+                                                  "v(nstop)": np.full_like(time, 25e-6)})
+    bench.core_post()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_mhz"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(figures["duty_pct"]) == pytest.approx(42.0, abs=0.5)
+
+
+def test_core_post_without_window_columns_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, value = square(1e-6, 0.5, stop=25e-6)
+    write_wrdata(tmp_path / "core.txt", time, **{"v(clk)": value})
+    assert bench.main(["core"]) == 1
