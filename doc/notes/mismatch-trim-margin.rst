@@ -21,3 +21,14 @@ for the supply (see the note on the trimmed frequency at 1.4 V), also narrowed t
 spread. In the whole run of 13:16 (.ci/run on a clean clone, schematic) the margin
 lies between -0.32 and +15.9 codes, with 3 of 30 samples under 4. This is the
 second recorded attempt at the row.
+
+The third recorded attempt follows the ranking in the note Mismatch sensitivity of the
+mid-code period. The sink on the V-to-I's source took the gate-source step off the top
+of that ranking, and the timing capacitor was resized so that the nominal ss part needs
+code 46 on the extracted core instead of 50 on the schematic. The clamp followers and
+the bias pair, which now lead the ranking, were not resized, because larger clamp
+devices load ix and b and lengthen the loop delay. On the schematic at ss with the
+capacitor still at 26.9 um (``signoff sim signoff/katro.toml osc --corner ss --samples
+30``, 17:07, 26 samples read) the mid-code frequency spread 0.784 to 0.924 MHz, about
+3.3% σ, close to the ranking's 3.2%. In the whole run of 17:32 on the extracted core,
+all 30 samples lie between 4.46 and 22.8 codes inside the range, and the row is met.
