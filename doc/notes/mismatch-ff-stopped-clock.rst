@@ -24,12 +24,13 @@ The same record on the drawn core, with the dummy xnpd in place and the timing
 capacitor resized (``make mismatch-ff``, 17:58 to 18:41, extracted core), still finds 3
 of 30 samples without a whole clock at ff. In samples 16, 17 and 20 the clock at code 32
 runs in bursts with edges 28 to 52 ns apart, a fast mode of 10 to 18 MHz, and sample 16
-does so at code 63 too. That is the parasitic mode that the first floorplans showed at
+does so at code 63 too. It resembles the parasitic mode that the first floorplans showed at
 the nominal ff corner (see the note on the oscillation through the fold node), where the
 coupling of up and upb into fold closes a fast loop around the comparator while n1 swings
 too little to switch the pair. The layout cut that coupling to 0.41 fF, which holds the
 nominal part, but ib2 was later raised from 24 to 56 units, which speeds up the
-comparator chain and the loop with it. Sample 28 oscillates at both codes but gives a
+comparator chain and probably that loop with it. The waveforms of the inner nets were
+not examined. Sample 28 oscillates at both codes but gives a
 margin of −12.5 codes. The other 26 samples lie 4.5 to 14.3 codes inside the range.
 
 Not mended yet. It stands in signoff/pending. The locked mismatch rows run at ss, where
