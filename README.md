@@ -64,7 +64,7 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` of RUNREF, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 01acc04, from 18:12 to 18:53 on 2026-12-25, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -93,19 +93,19 @@ The project's own rows in the same run:
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-FAULTS_LINE
+The three planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup, I_o typed as 48 units in the DAC fails trim_every_corner, and R's segments drawn 9.8 um long in the layout script fail trim_every_corner on the extracted core. The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.61% at tt, 3.83% at ss and 3.50% at ff.
 
 ### Drawn core
 
-The whole `signoff run signoff/katro_core.toml` of the same CI run CORERESULT. The core measures 85.1 x 127.1 um, and its extraction holds WIRING of wiring capacitance. The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (73.8 fF, of which 49 fF lies between the plates of the timing capacitor beside its model), ifold (69.8 fF), fold (54.3 fF) and vf (42.1 fF), from the extraction of 17:00.
+The whole `signoff run signoff/katro_core.toml` of the same CI run ended in SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, and core_duty, the duty cycle of the drawn core at mid code with the bias and DAC schematics as its sources, reads 49.8 to 50.1% at tt, ss and ff. The core measures 85.1 x 127.1 um (10,810 um²), and its extraction holds 609 fF of wiring capacitance. The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (78.2 fF, of which about 50 fF lies between the plates of the timing capacitor beside its model), ifold (69.9 fF), fold (54.2 fF) and vf (42.6 fF), from `signoff extract signoff/katro_core.toml katro_core` at 17:30 on the layout as committed.
 
 Figures of the schematic against the extraction, at tt and code 32 (osc bench), and the mismatch margin at ff, which no row binds:
 
 | Figure | Run | Result |
 |---|---|---|
-| Frequency at code 32, schematic without wire loads | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --schematic`, OSCSCHTIME | OSCSCH |
-| Frequency at code 32, extracted core | the whole run above | OSCX |
-| Margin at mid code, ff, 30 mismatch samples | `make mismatch-ff`, MMFFTIME, extracted core | MMFF |
+| Frequency at code 32, schematic without wire loads | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --schematic --at code=32`, 18:15 | 1.235 MHz, 49.96%, 18.5 uW |
+| Frequency at code 32, extracted core | the whole clean-clone run above | 1.079 MHz, 49.82% |
+| Margin at mid code, ff, 30 mismatch samples | `make mismatch-ff`, 17:58 to 18:41, extracted core | 27 of 30 oscillate, margins −12.5 to 14.3 codes (median 8.5); samples 16, 17 and 20 fall into a 10 to 18 MHz mode, listed in signoff/pending |
 
 ## Use
 
@@ -121,7 +121,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
 | `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
 
-The last two are records and are not run by CI. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+The last four are records and are not run by CI. The whole CI run took 41 minutes on 8 cores on a clean clone, while other simulations shared the machine, against the 30 minutes that it aims at. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Layout of the repository
 
