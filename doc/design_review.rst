@@ -186,7 +186,8 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        layout fault draws R's segments 9.8 um long in the layout script, which LVS
        passes because it compares no resistor bodies.
      - the faults io_count and r_segment_length, both on trim_every_corner
-     - STATUS_T2
+     - built: both faults fail trim_every_corner in the whole run, and the installed LVS
+       also reports the shortened resistor, since it compares the merged length
    * - T3
      - A model fitted to static block benches misses the extracted transistors by
        more than 2%, because it has no V-to-I lag and the p-well over the deep n-well

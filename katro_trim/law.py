@@ -1,6 +1,7 @@
 """The trim law T(code) = A / (64 + code) + B and its two-point fit.
 
-A is 2*C*dV over the unit current, B the loop-delay term (about 4*t_d).
+A is 2*C*dV over the unit current, B four loop delays less the lead of the V-to-I's source
+capacitance.
 """
 
 from scipy.optimize import brentq
