@@ -64,7 +64,7 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 01acc04, from 18:12 to 18:53 on 2026-12-25, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 01acc04, from 18:12 to 18:53 on 2026-12-25 (a second run on commit 2bf350b, 18:54 to 19:21, gave the same figures), with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -121,7 +121,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
 | `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
 
-The last four are records and are not run by CI. The whole CI run took 41 minutes on 8 cores on a clean clone, while other simulations shared the machine, against the 30 minutes that it aims at. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+The last four are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Layout of the repository
 
