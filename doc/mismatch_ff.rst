@@ -8,7 +8,8 @@ margin is the distance in codes from the code that reaches 1.000 MHz to the near
 the range, negative when that code lies outside 0 to 63. The locked row
 mismatch_trim_margin asks for at least 4 codes at ss only.
 
-The run was ``signoff sim signoff/katro.toml osc --corner ff --samples 30 -j 3 --out build/mismatch/ff``, started at 2026-12-25 17:58 UTC.
+The run was ``signoff sim signoff/katro.toml osc --corner ff --samples 30 -j 3 --out build/mismatch/ff``, started at 2026-12-25 17:58 UTC. This file is written
+by benches/mismatch.py (``make mismatch-ff``), and no figure was edited.
 
 ========================== ==========
 Quantity                   Value

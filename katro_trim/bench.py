@@ -113,6 +113,13 @@ def osc_window(data, path):
     return start, stop
 
 
+def windowed_clock(path, vdd):
+    """The waveform of an osc or core run and its clock inside the window written beside it."""
+    data = waveform.load(path)
+    start, stop = osc_window(data, path)
+    return data, period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
+
+
 def osc_post():
     folder = work_folder()
     vdd = corner_vdd()
@@ -121,10 +128,8 @@ def osc_post():
         path = folder / name
         if name == "osc_second.txt" and not path.exists():
             continue
-        data = waveform.load(path)
-        start, stop = osc_window(data, path)
+        data, clock = windowed_clock(path, vdd)
         code = int(round(float(np.median(data["v(ncode)"]))))
-        clock = period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
         runs.append((code, clock))
 
     code, clock = runs[0]
@@ -142,11 +147,7 @@ def osc_post():
 
 
 def core_post():
-    vdd = corner_vdd()
-    path = work_folder() / "core.txt"
-    data = waveform.load(path)
-    start, stop = osc_window(data, path)
-    clock = period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
+    _, clock = windowed_clock(work_folder() / "core.txt", corner_vdd())
     figure("oscillates", 1 if clock.oscillates else 0)
     if not clock.oscillates:
         return

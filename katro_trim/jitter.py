@@ -58,10 +58,14 @@ def period_jitter(crossing_rms, period):
     return math.sqrt(sum(value ** 2 for value in crossing_rms)) / period
 
 
+def defines(netlist, subcircuit):
+    """Whether the netlist holds the subcircuit, which an extracted core flattens away."""
+    return f".subckt {subcircuit} " in Path(netlist).read_text().lower()
+
+
 def vtoi_includes(netlist):
     """The V-to-I schematic with its wire loads, which an extracted core no longer defines."""
-    text = Path(netlist).read_text().lower()
-    files = [] if ".subckt katro_vtoi " in text else [NETLIST_FOLDER / "katro_vtoi.spice"]
+    files = [] if defines(netlist, "katro_vtoi") else [NETLIST_FOLDER / "katro_vtoi.spice"]
     files.append(NETLIST_FOLDER / "katro_core_wires.spice")
     return "\n".join(f".include {path}" for path in files)
 
@@ -150,8 +154,7 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
 
 def clamp_centre_probe(netlist):
     """The clamp centre's name in the netlist: the extraction flattens xschmitt.vr to xschmitt_vr."""
-    text = Path(netlist).read_text().lower()
-    return CLAMP_CENTRE if ".subckt katro_schmitt " in text else CLAMP_CENTRE.replace("xschmitt.vr", "xschmitt_vr")
+    return CLAMP_CENTRE if defines(netlist, "katro_schmitt") else CLAMP_CENTRE.replace("xschmitt.vr", "xschmitt_vr")
 
 
 def transient(folder, vdd, temp, header, netlist):
