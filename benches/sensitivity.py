@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from katro_trim import macro, period, waveform  # noqa: E402
+from benches import macro  # noqa: E402
+from katro_trim import period, waveform  # noqa: E402
 
 CODE = 32
 SHIFT_V = 5e-3

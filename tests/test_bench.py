@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import square, write_wrdata
-from katro_trim import bench, period
+from benches import bench
+from katro_trim import period
 
 
 def chirp(periods, duty=0.5, vdd=1.8, step=1e-9, start=1e-6):

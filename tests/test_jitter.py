@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from katro_trim import jitter
+from benches import jitter
 
 
 def test_white_noise_over_its_band():

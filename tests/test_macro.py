@@ -3,7 +3,7 @@ import time
 
 import pytest
 
-from katro_trim import macro
+from benches import macro
 
 
 def test_deck_saves_and_writes_the_probes():

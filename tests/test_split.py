@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from katro_trim import split
+from benches import split
 
 UPPER, LOWER = 0.9, 0.65
 SLOPE_UP, SLOPE_DOWN = 1.0e6, 0.8e6

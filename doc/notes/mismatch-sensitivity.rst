@@ -15,7 +15,7 @@ benches/sensitivity.py writes a copy of the cells into the run folder with a DC
 source in series with the gate of every group, at 0 V, and the netlists in
 netlist/ are left as they are. Each run sets one source to 5 mV, which raises
 |V_t| of that group, and the period is measured over the last five whole periods
-between 10 and 20 us with katro_trim.period, as katro_trim.macro does. A group of
+between 10 and 20 us with katro_trim.period, as benches.macro does. A group of
 N units shares one source, so its σ is σ_unit/√N. The six largest contributors
 were also run at −5 mV and take the central difference. Their one-sided slopes
 differ by up to 20% between the two signs (xnfa −0.60 and −0.74 ns/mV), so T is

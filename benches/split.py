@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import period
+from katro_trim import period
 
 
 LEAST_PULSE = 5e-9

@@ -15,7 +15,9 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import macro, period, split, waveform
+from katro_trim import period, waveform
+
+from . import macro, split
 
 CODE = 32
 SENSE_OHMS = 10e3

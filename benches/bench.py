@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jitter, law, macro, period, procedure, split, waveform
+from katro_trim import law, period, procedure, waveform
+
+from . import jitter, macro, split
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
@@ -225,7 +227,7 @@ BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "os
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
-        raise SystemExit(f"usage: python3 -m katro_trim.bench {{{'|'.join(BENCHES)}}}")
+        raise SystemExit(f"usage: python3 -m benches.bench {{{'|'.join(BENCHES)}}}")
     try:
         BENCHES[argv[0]]()
     except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError,

@@ -6,7 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import period, waveform
+from katro_trim import period, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = ROOT / "netlist" / "katro.spice"

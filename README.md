@@ -129,8 +129,8 @@ The last four are records and are not run by CI. The whole CI run took 27 minute
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, the core and the top that join them, and the core's wire loads |
 | layout/ | the Magic script that draws the core |
-| benches/ | ngspice decks of the specification's benches and the block benches, and the configuration and scripts of the records in doc/ |
-| katro_trim/ | the production trim procedure, the period measurement and the command benches |
+| benches/ | ngspice decks of the specification's benches and the block benches, the command benches and post scripts that drive them, and the configuration and scripts of the records in doc/ |
+| katro_trim/ | what a tester runs: the production trim procedure, its law, the period measurement and the waveform reader |
 | tests/ | pytest tests, with their own input files in tests/cases/ |
 | signoff/ | the configuration, the locked corners and rows, and the pending list |
 | doc/ | the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
