@@ -8,7 +8,7 @@ import numpy as np
 
 from katro_trim import law, period, procedure, waveform
 
-from . import jitter, macro, split
+from . import jitter, macro, model, split
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
@@ -222,7 +222,7 @@ def split_bench():
 
 
 BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "core": core_post, "startup": startup_post,
-           "split": split_bench}
+           "split": split_bench, "model": model.bench}
 
 
 def main(argv):
@@ -231,7 +231,7 @@ def main(argv):
     try:
         BENCHES[argv[0]]()
     except (waveform.WaveformError, period.MeasurementError, law.TrimError, macro.SimulationError,
-            jitter.NoiseError, split.SplitError) as error:
+            jitter.NoiseError, split.SplitError, model.ModelError, model.fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

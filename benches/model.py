@@ -1,0 +1,588 @@
+"""The model bench: block benches at the corner, the model's fit, and the model against the transistors.
+
+Each block bench runs the block's schematic with the drawn core's wire loads, fed by the
+real bias and DAC at mid code. The whole macro runs through $SIGNOFF_NETLIST, with the
+extracted core where signoff gives it.
+"""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from katro_trim import law, period, procedure, waveform
+from model import fit
+
+from . import macro
+
+CODE = law.MID_CODE
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST_FOLDER = ROOT / "netlist"
+MODEL_SOURCE = ROOT / "model" / "katro.va"
+MODEL_NAME = "katro_fitted"
+
+# inter-block wire loads of the drawn core, as in katro_core_wired
+VCAP_WIRE = "78.2f"
+IX_WIRE = "24.7f"
+UP_WIRE = "29.0f"
+UPB_WIRE = "27.2f"
+# drain of the v-to-i's common-gate device, which loads ix in the core
+IX_DRAIN = "5f"
+
+# threshold passes of the schmitt bench, in ix per second
+COARSE_SLOPE = 0.05e-9 / 1e-9
+FINE_SLOPE = 0.004e-9 / 1e-9
+FINE_SPAN = 20e-9
+# the fast triangles turn this far past each threshold, beyond the delay times the slope
+FAST_MARGIN = 150e-9
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+class ModelError(RuntimeError):
+    """A model bench whose runs or figures can't be used."""
+
+
+def figures_of(log):
+    found = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ModelError(f"ngspice printed {name} = {value!r}, not a number") from None
+    return found
+
+
+def defines(netlist, subcircuit):
+    return f".subckt {subcircuit} " in Path(netlist).read_text().lower()
+
+
+def block_includes(netlist):
+    """The blocks' schematics, where the netlist has the extracted core, and their wire loads."""
+    files = [NETLIST_FOLDER / f"{name}.spice" for name in ("katro_ramp", "katro_vtoi", "katro_schmitt")
+             if not defines(netlist, name)]
+    files.append(NETLIST_FOLDER / "katro_core_wires.spice")
+    return "\n".join(f".include {path}" for path in files)
+
+
+def head(title, vdd, temp, header, netlist, code=CODE):
+    trim = " ".join("vdd" if value else "vss" for value in macro.trim_bits(code))
+    return f"""katro model bench, {title}
+.include {header}
+.temp {temp:g}
+.include {netlist}
+{block_includes(netlist)}
+
+vsupply vdd 0 {vdd:g}
+vground vss 0 0
+xb vdd vss iref katro_bias
+xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 isink katro_dac
+"""
+
+
+def run(text, folder, name):
+    return figures_of(macro.simulate(text, folder, name))
+
+
+# dac
+
+def dac_deck(vdd, temp, header, netlist):
+    """Charge and discharge currents at codes 0, 32 and 63, with the pins where the core holds them."""
+    bits = "\n".join(
+        f"vt{bit} t{bit} 0 {{{vdd:g}*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}"
+        for bit in range(6))
+    steps = "\n".join(
+        f"""alterparam code = {code}
+reset
+op
+let chg = i(vmchg)
+let dis = i(vmdis)
+echo "ichg_code{code} = $&chg"
+echo "idis_code{code} = $&dis\"""" for code in (0, law.MID_CODE, law.LAST_CODE))
+    return f"""katro model bench, dac currents
+.include {header}
+.temp {temp:g}
+.include {netlist}
+
+.param code={CODE}
+vsupply vdd 0 {vdd:g}
+xb vdd 0 iref katro_bias
+xd vdd 0 iref t0 t1 t2 t3 t4 t5 ichg idis io ii ifold ib1 ib2 isink katro_dac
+{bits}
+
+vmchg ichg lchg 0
+vlchg lchg 0 {vdd - 0.8:g}
+vmdis ldis idis 0
+vldis ldis 0 0.3
+vio vdd io 0
+vii vdd ii 0
+vifold vdd ifold 0
+vib1 vdd ib1 0
+vib2 vdd ib2 0
+visink vdd isink 0
+
+.control
+{steps}
+.endc
+.end
+"""
+
+
+# v-to-i, static
+
+VTOI_SWEEP = (0.0, 1.4, 40e-6)
+VTOI_SETTLE = 2e-6
+
+
+def vtoi_deck(vdd, temp, header, netlist):
+    """ix and the source voltage against vcap, with ix into a stand-in of the trigger's input.
+
+    A slow ramp of vcap reads the transfer as a DC sweep would, from one operating
+    point, where a DC sweep needs gmin stepping at every point. Its lag shifts both
+    thresholds alike, so the window keeps its width.
+    """
+    start, stop, duration = VTOI_SWEEP
+    return head("v-to-i transfer", vdd, temp, header, netlist) + f"""
+xv vdd vss vcap ifold isink ix katro_vtoi_wired
+vcap vcap 0 pwl 0 {start:g} {VTOI_SETTLE:g} {start:g} {VTOI_SETTLE + duration:g} {stop:g}
+vix ix ixd 0
+xin ixd ixd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwix ix vss {IX_WIRE}
+
+vichg ichg vss 0
+vidis vdd idis 0
+vio vdd io 0
+vii vdd ii 0
+vib1 vdd ib1 0
+vib2 vdd ib2 0
+
+.save v(vcap) i(vix) v(isink)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n {VTOI_SETTLE + duration:g} 0 20n
+wrdata transfer.txt v(vcap) i(vix) v(isink)
+.endc
+.end
+"""
+
+
+def vtoi_transfer(folder):
+    data = waveform.load(folder / "transfer.txt", stop=VTOI_SETTLE + VTOI_SWEEP[2])
+    ramp = data["time"] >= VTOI_SETTLE
+    return data["v(vcap)"][ramp], data["i(vix)"][ramp], data["v(isink)"][ramp]
+
+
+def at_current(vcap, ix, vsrc, target):
+    """vcap and the source voltage where ix falls through target as vcap rises."""
+    falls = np.nonzero((ix[:-1] >= target) & (ix[1:] < target))[0]
+    if falls.size != 1:
+        raise ModelError(f"ix passes {target:.4g} A {falls.size} times over the vcap sweep")
+    index = falls[0]
+    share = (ix[index] - target) / (ix[index] - ix[index + 1])
+    return (float(vcap[index] + share * (vcap[index + 1] - vcap[index])),
+            float(vsrc[index] + share * (vsrc[index + 1] - vsrc[index])))
+
+
+# schmitt trigger
+
+def schmitt_deck(vdd, temp, header, netlist, source, stop, vcap_hold, title):
+    """The trigger driven by an ideal ix source (1 uA per volt of vx), loaded by the ramp's switches."""
+    return head(title, vdd, temp, header, netlist) + f"""
+xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
+xr vdd vss ichg idis up upb vcap katro_ramp_wired
+vcap vcap 0 {vcap_hold:.6g}
+cwup up vss {UP_WIRE}
+cwupb upb vss {UPB_WIRE}
+cclk clk vss 20f
+
+vx vx 0 pwl({source})
+gix vss ix vx 0 1u
+rix ix vss 100meg
+cix ix vss {IX_WIRE}
+cixd ix vss {IX_DRAIN}
+
+vifold vdd ifold 0
+visink vdd isink 0
+
+.save v(vx) v(up)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop:g} 0 2n
+wrdata trigger.txt v(vx) v(up)
+.endc
+.end
+"""
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value * 1e6:.9g}" for time, value in points)
+
+
+def coarse_thresholds_source(high=1.3e-6, low=0.1e-6):
+    hold = 0.5e-6
+    sweep = (high - low) / COARSE_SLOPE
+    points = [(0, high), (hold, high), (hold + sweep, low), (hold + 2 * sweep, high)]
+    return points, hold + 2 * sweep + 0.1e-6
+
+
+def trigger_edges(folder, vdd, stop):
+    data = waveform.load(folder / "trigger.txt", stop=stop)
+    time, vx, up = data["time"], data["v(vx)"] * 1e-6, data["v(up)"]
+    return time, vx, period.crossings(time, up, vdd / 2, "fall"), period.crossings(time, up, vdd / 2, "rise")
+
+
+def coarse_thresholds(folder, vdd, stop):
+    time, ix, falls, rises = trigger_edges(folder, vdd, stop)
+    if falls.size != 1 or rises.size != 1:
+        raise ModelError(f"the trigger switched {falls.size} and {rises.size} times on the slow triangle")
+    return float(np.interp(falls[0], time, ix)), float(np.interp(rises[0], time, ix))
+
+
+def fine_source(ilow, ihigh, slope_top, slope_bottom, cycles=2):
+    """Slow passes through each threshold, then triangles at the loop's own ix slopes.
+
+    The fast triangles turn well past each threshold, so the trigger switches on the
+    way and never waits for the turn.
+    """
+    low, high = ilow - FAST_MARGIN, ihigh + FAST_MARGIN
+    slow = 2 * FINE_SPAN / FINE_SLOPE
+    hop = 0.3e-6
+    points = [(0, high)]
+
+    def to(level, duration):
+        points.append((points[-1][0] + duration, level))
+
+    to(high, 0.3e-6)
+    to(ilow + FINE_SPAN, hop)
+    to(ilow - FINE_SPAN, slow)
+    to(low, hop)
+    to(ihigh - FINE_SPAN, hop)
+    to(ihigh + FINE_SPAN, slow)
+    to(high, hop)
+    marks = []
+    for _ in range(cycles):
+        to(high, 0.2e-6)
+        start = points[-1][0]
+        to(low, (high - low) / slope_top)
+        marks.append(("top", start, high, slope_top))
+        to(low, 0.2e-6)
+        start = points[-1][0]
+        to(high, (high - low) / slope_bottom)
+        marks.append(("bottom", start, low, slope_bottom))
+    to(high, 0.1e-6)
+    return points, marks, points[-1][0]
+
+
+def fine_trigger(folder, vdd, stop, ilow, ihigh, marks):
+    """Static thresholds from the slow passes, and the delay of the last fast pass at each edge."""
+    time, ix, falls, rises = trigger_edges(folder, vdd, stop)
+    if falls.size != 1 + len(marks) // 2 or rises.size != 1 + len(marks) // 2:
+        raise ModelError(f"the trigger switched {falls.size} and {rises.size} times, not once a pass")
+    low = float(np.interp(falls[0], time, ix))
+    high = float(np.interp(rises[0], time, ix))
+    delays = {}
+    for (edge, start, level, slope), switch in zip(marks, np.sort(np.concatenate([falls[1:], rises[1:]]))):
+        threshold = low if edge == "top" else high
+        crossing = start + abs(level - threshold) / slope
+        delays[edge] = float(switch - crossing)
+    return low, high, delays
+
+
+# ramp
+
+RAMP_HALF = 0.3e-6
+# the first ramp starts this far above the window's centre, so the triangle sits about on it
+RAMP_SLOPE_GUESS = 0.7e6
+
+
+def ramp_deck(vdd, temp, header, netlist, centre):
+    """The ramp at mid code, steered by a square wave through two kit inverters."""
+    half = RAMP_HALF
+    return head("ramp", vdd, temp, header, netlist) + f"""
+xr vdd vss chg dis up upb vcap katro_ramp_wired
+vmchg ichg chg 0
+vmdis dis idis 0
+xv vdd vss vcap ifold isink ix katro_vtoi_wired
+xin ix ix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwvcap vcap vss {VCAP_WIRE}
+cwup up vss {UP_WIRE}
+cwupb upb vss {UPB_WIRE}
+
+vsq sq 0 pulse(0 {vdd:g} {half:g} 2n 2n {half - 2e-9:g} {2 * half:g})
+xi1p upb sq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n upb sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n up upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+vio vdd io 0
+vii vdd ii 0
+vib1 vdd ib1 0
+vib2 vdd ib2 0
+
+.ic v(vcap)={centre + 0.5 * half * RAMP_SLOPE_GUESS:.6g}
+.save v(vcap) i(vmchg) i(vmdis) v(up)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {8 * half:g} 0 2n
+wrdata ramp.txt v(vcap) i(vmchg) i(vmdis) v(up)
+.endc
+.end
+"""
+
+
+def ramp_figures(folder, vdd):
+    """Slopes and currents over the middle half of each ramp of the last two periods."""
+    stop = 8 * RAMP_HALF
+    data = waveform.load(folder / "ramp.txt", stop=stop)
+    time, vcap = data["time"], data["v(vcap)"]
+    result = {}
+    for name, first, current in (("up", 5, "i(vmchg)"), ("down", 4, "i(vmdis)")):
+        slopes, currents = [], []
+        for start in (first * RAMP_HALF, (first + 2) * RAMP_HALF):
+            if start + RAMP_HALF > stop:
+                continue
+            inside = (time > start + RAMP_HALF / 4) & (time < start + 3 * RAMP_HALF / 4)
+            slopes.append(np.polyfit(time[inside], vcap[inside], 1)[0])
+            currents.append(np.mean(data[current][inside]))
+        result[f"slope_{name}"] = abs(float(np.mean(slopes)))
+        result["ichg" if name == "up" else "idis"] = abs(float(np.mean(currents)))
+    return result
+
+
+# v-to-i, lag
+
+def lag_deck(vdd, temp, header, netlist, points, stop):
+    return head("v-to-i lag", vdd, temp, header, netlist) + f"""
+xv vdd vss vcap ifold isink ix katro_vtoi_wired
+vcap vcap 0 pwl({" ".join(f"{time:.9g} {value:.6g}" for time, value in points)})
+vix ix ixd 0
+xin ixd ixd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwix ix vss {IX_WIRE}
+
+vichg ichg vss 0
+vidis vdd idis 0
+vio vdd io 0
+vii vdd ii 0
+vib1 vdd ib1 0
+vib2 vdd ib2 0
+
+.save v(vcap) i(vix)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop:g} 0 2n
+wrdata lag.txt v(vcap) i(vix)
+.endc
+.end
+"""
+
+
+def lag_source(vcap_low, vcap_high, slope_up, slope_down):
+    """A vcap triangle at the ramp's own slopes, turning 0.1 V outside the window."""
+    bottom, top = vcap_low - 0.1, vcap_high + 0.1
+    points = [(0.0, bottom), (1e-6, bottom)]
+    points.append((points[-1][0] + (top - bottom) / slope_up, top))
+    points.append((points[-1][0] + 0.3e-6, top))
+    points.append((points[-1][0] + (top - bottom) / slope_down, bottom))
+    points.append((points[-1][0] + 0.3e-6, bottom))
+    return points, points[-1][0]
+
+
+def lags(folder, points, stop, ilow, ihigh, vcap_low, vcap_high):
+    data = waveform.load(folder / "lag.txt", stop=stop)
+    time, ix = data["time"], data["i(vix)"]
+    (start_up, bottom), (end_up, top) = points[1], points[2]
+    (start_down, _), (end_down, _) = points[3], points[4]
+    falls = period.crossings(time, ix, ilow, "fall")
+    rises = period.crossings(time, ix, ihigh, "rise")
+    if falls.size != 1 or rises.size != 1:
+        raise ModelError(f"ix crossed its thresholds {falls.size} and {rises.size} times on one vcap triangle")
+    static_top = start_up + (vcap_high - bottom) / (top - bottom) * (end_up - start_up)
+    static_bottom = start_down + (top - vcap_low) / (top - bottom) * (end_down - start_down)
+    return {"lag_top": float(falls[0] - static_top), "lag_bottom": float(rises[0] - static_bottom)}
+
+
+# the model itself
+
+def model_deck(vdd, temp, card, osdi, codes):
+    sweep = "\n".join(
+        "\n".join(f"alter vt{bit} dc = {vdd * value:g}" for bit, value in enumerate(macro.trim_bits(code)))
+        + f"""
+tran 1n {macro.STOP_US:g}u 0 2n
+meas tran first when v(clk)={vdd / 2:g} rise=1 td={macro.window_start():g}
+meas tran last when v(clk)={vdd / 2:g} rise=6 td={macro.window_start():g}
+let f = 5/(last - first)
+echo "f_code{code} = $&f"
+destroy all""" for code in codes)
+    trim = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6))
+    return f"""katro model bench, the verilog-a model
+{card}
+.temp {temp:g}
+vsupply vdd 0 pwl 0 0 {macro.RAMP_US:g}u {vdd:g}
+vground vss 0 0
+{trim}
+nkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk {MODEL_NAME}
+cload clk vss {macro.LOAD_FF:g}f
+
+.control
+pre_osdi {osdi}
+{sweep}
+.endc
+.end
+"""
+
+
+def compile_model(folder):
+    import subprocess
+
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "katro.osdi"
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise ModelError(f"openvaf failed on {MODEL_SOURCE}: {result.stderr.strip()}")
+    return osdi
+
+
+def model_frequencies(folder, vdd, temp, parameters, codes):
+    osdi = compile_model(folder)
+    card = fit.model_card(MODEL_NAME, parameters)
+    found = run(model_deck(vdd, temp, card, osdi, codes), folder, "model")
+    try:
+        return {code: found[f"f_code{code}"] for code in codes}
+    except KeyError as missing:
+        raise ModelError(f"the model run gave no frequency for {missing}") from None
+
+
+def code_for(frequencies, target_hz=procedure.TARGET_HZ):
+    """The real-valued code at which the model reaches target_hz, by the trim law through its runs.
+
+    Outside 0 to 63 the law's fit through the end codes extrapolates, so a part out of
+    range reads below 0 or above 63.
+    """
+    codes = sorted(frequencies)
+    points = [(code, 1 / frequencies[code]) for code in codes]
+    period_target = 1 / target_hz
+    for (low_code, low_period), (high_code, high_period) in zip(points, points[1:]):
+        if (low_period - period_target) * (high_period - period_target) <= 0:
+            a, b = law.fit([(low_code, low_period), (high_code, high_period)], 0.0)
+            return law.code_for(period_target, a, b)
+    a, b = law.fit([points[0], points[-1]], 0.0)
+    return law.code_for(period_target, a, b)
+
+
+# the bench
+
+def side_by_side(*jobs):
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def measure(folder, vdd, temp, header, netlist):
+    """Every block bench, the fit, the transistors at mid code, and the model at codes 0, 32 and 63."""
+    folder = Path(folder)
+    figures = {}
+
+    def transistors():
+        clock = macro.run(CODE, vdd, temp, folder / "macro", header, netlist)
+        if not clock.oscillates:
+            raise ModelError(f"the macro does not oscillate at code {CODE}")
+        return clock.frequency
+
+    def dac():
+        return run(dac_deck(vdd, temp, header, netlist), folder / "dac", "dac")
+
+    def transfer():
+        macro.simulate(vtoi_deck(vdd, temp, header, netlist), folder / "vtoi", "vtoi")
+        return vtoi_transfer(folder / "vtoi")
+
+    source, coarse_stop = coarse_thresholds_source()
+
+    def thresholds():
+        text = schmitt_deck(vdd, temp, header, netlist, pwl(source), coarse_stop, 0.7, "trigger thresholds")
+        macro.simulate(text, folder / "thresholds", "thresholds")
+        return coarse_thresholds(folder / "thresholds", vdd, coarse_stop)
+
+    f_transistor, figures["dac"], (vcap, ix, vsrc), (ilow, ihigh) = side_by_side(transistors, dac, transfer, thresholds)
+    ifold = float(ix[0])
+    vcap_low, _ = at_current(vcap, ix, vsrc, ihigh)
+    vcap_high, _ = at_current(vcap, ix, vsrc, ilow)
+
+    text = ramp_deck(vdd, temp, header, netlist, (vcap_low + vcap_high) / 2)
+    macro.simulate(text, folder / "ramp", "ramp")
+    figures["ramp"] = ramp_figures(folder / "ramp", vdd)
+    slope_up = figures["ramp"]["slope_up"]
+    slope_down = figures["ramp"]["slope_down"]
+
+    # ix slopes at each threshold, from the transfer's local gain
+    gain = np.gradient(ix, vcap)
+    slope_top = abs(float(np.interp(vcap_high, vcap, gain))) * slope_up
+    slope_bottom = abs(float(np.interp(vcap_low, vcap, gain))) * slope_down
+    lag_points, lag_stop = lag_source(vcap_low, vcap_high, slope_up, slope_down)
+    trigger_points, marks, trigger_stop = fine_source(ilow, ihigh, slope_top, slope_bottom)
+
+    def lag_run():
+        macro.simulate(lag_deck(vdd, temp, header, netlist, lag_points, lag_stop), folder / "lag", "lag")
+
+    def trigger_run():
+        text = schmitt_deck(vdd, temp, header, netlist, pwl(trigger_points), trigger_stop,
+                            (vcap_low + vcap_high) / 2, "trigger delay")
+        macro.simulate(text, folder / "delay", "delay")
+        return fine_trigger(folder / "delay", vdd, trigger_stop, ilow, ihigh, marks)
+
+    _, (ilow, ihigh, delays) = side_by_side(lag_run, trigger_run)
+    figures["thresholds"] = {"ilow": ilow, "ihigh": ihigh}
+    figures["delay"] = {f"td_{edge}": value for edge, value in delays.items()}
+    vcap_low, vsrc_low = at_current(vcap, ix, vsrc, ihigh)
+    vcap_high, vsrc_high = at_current(vcap, ix, vsrc, ilow)
+    figures["vtoi"] = {"ifold": ifold, "vcap_low": vcap_low, "vcap_high": vcap_high,
+                       "vsrc_low": vsrc_low, "vsrc_high": vsrc_high}
+    figures["lag"] = lags(folder / "lag", lag_points, lag_stop, ilow, ihigh, vcap_low, vcap_high)
+    figures["ix_slope"] = {"top": slope_top, "bottom": slope_bottom}
+
+    parameters = fit.parameters(figures)
+    frequencies = model_frequencies(folder / "model", vdd, temp, parameters, (0, CODE, law.LAST_CODE))
+    return parameters, figures, frequencies, f_transistor
+
+
+def bench():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    parameters, figures, frequencies, f_transistor = measure(folder, vdd, temp, header, netlist)
+
+    def figure(name, value):
+        print(f"{name} = {value:.6g}")
+
+    f_model = frequencies[CODE]
+    figure("f_model_mhz", f_model / 1e6)
+    figure("f_transistor_mhz", f_transistor / 1e6)
+    figure("error_pct", abs(f_model / f_transistor - 1) * 100)
+    figure("code_1mhz", code_for(frequencies))
+    figure("f_model_code0_mhz", frequencies[0] / 1e6)
+    figure("f_model_code63_mhz", frequencies[law.LAST_CODE] / 1e6)
+    figure("f_equations_mhz", 1e-6 / fit.period(parameters))
+    figure("c_pf", parameters["c"] * 1e12)
+    figure("ichg_ua", figures["ramp"]["ichg"] * 1e6)
+    figure("idis_ua", figures["ramp"]["idis"] * 1e6)
+    figure("r_kohm", parameters["r"] * 1e-3)
+    figure("v0_v", parameters["v0"])
+    figure("nut_mv", parameters["nut"] * 1e3)
+    figure("ifold_ua", parameters["ifold"] * 1e6)
+    figure("isink_ua", parameters["isink"] * 1e6)
+    figure("ilow_ua", parameters["ilow"] * 1e6)
+    figure("ihigh_ua", parameters["ihigh"] * 1e6)
+    figure("window_mv", fit.window(parameters) * 1e3)
+    figure("lag_top_ns", parameters["lag_top"] * 1e9)
+    figure("lag_bottom_ns", parameters["lag_bottom"] * 1e9)
+    figure("td_top_ns", figures["delay"]["td_top"] * 1e9)
+    figure("td_bottom_ns", figures["delay"]["td_bottom"] * 1e9)
+    figure("ix_slope_top_ua_per_us", figures["ix_slope"]["top"])
+    figure("ix_slope_bottom_ua_per_us", figures["ix_slope"]["bottom"])
