@@ -4,8 +4,6 @@ A is 2*C*dV over the unit current, B four loop delays less the lead of the V-to-
 capacitance.
 """
 
-from scipy.optimize import brentq
-
 BASE_UNITS = 64
 FIRST_CODE = 0
 LAST_CODE = 63
@@ -49,12 +47,7 @@ def code_for(target_period, a, b):
         raise TrimError(f"fitted A = {a!r} is not positive")
     if target_period <= b:
         raise TrimError(f"target period {target_period:.6g} s lies at or below the delay term {b:.6g} s")
-
-    def error(code):
-        return period(code, a, b) - target_period
-
-    # the law is monotonic in code, so one bracket wide enough for any part finds the root
-    return brentq(error, -BASE_UNITS + 1e-6, 100 * BASE_UNITS, xtol=1e-9)
+    return a / (target_period - b) - BASE_UNITS
 
 
 def margin_codes(first, second, target_period, b_nominal):

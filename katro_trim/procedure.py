@@ -1,5 +1,6 @@
 """The production trim: measure at mid code, compute, measure again, step by one code at most."""
 
+import math
 from dataclasses import dataclass, field
 
 from . import law
@@ -9,6 +10,19 @@ TARGET_HZ = 1.0e6
 # nominal b, four loop delays less the lead of the v-to-i's source capacitance, from
 # two codes of the trim bench on the extracted core at tt, ss and ff (38, 52 and 32 ns)
 B_NOMINAL = 0.04e-6
+
+# mid code, the computed code and one step from it
+MEASUREMENTS = 3
+
+
+class ProcedureError(law.TrimError):
+    """Measurements that are not the ones the procedure asks for."""
+
+
+@dataclass(frozen=True)
+class Step:
+    code: int
+    final: bool
 
 
 @dataclass
@@ -34,31 +48,63 @@ def clamp(code):
     return min(max(int(code), law.FIRST_CODE), law.LAST_CODE)
 
 
-def trim(measure, target_hz=TARGET_HZ, b_nominal=B_NOMINAL):
-    """Trim a part; measure(code) returns its period in seconds at that code."""
+def refuse_extra(measured, asked, following):
+    extra = sorted(set(measured) - set(asked))
+    if extra:
+        codes = ", ".join(str(code) for code in extra)
+        noun = "code" if len(extra) == 1 else "codes"
+        raise ProcedureError(f"{noun} {codes} not asked for, since the procedure {following}")
+
+
+def next_step(measured, target_hz=TARGET_HZ, b_nominal=B_NOMINAL):
+    """The next code to measure, or the final code, from the periods measured so far.
+
+    measured maps each code to its period in seconds. It must hold exactly the codes
+    that the procedure has asked for, in any order.
+    """
     target = 1.0 / target_hz
-    measured = {}
+    for code, value in measured.items():
+        if not (value > 0 and math.isfinite(value)):
+            raise law.TrimError(f"measured period {value!r} at code {code} is not a positive number")
 
-    def period_at(code):
-        if code not in measured:
-            value = float(measure(code))
-            if not value > 0:
-                raise law.TrimError(f"measured period {value!r} at code {code} is not positive")
-            measured[code] = value
-        return measured[code]
+    # mid code
+    if law.MID_CODE not in measured:
+        refuse_extra(measured, [], f"starts at code {law.MID_CODE}")
+        return Step(law.MID_CODE, final=False)
+    mid = measured[law.MID_CODE]
 
-    mid = period_at(law.MID_CODE)
+    # code computed with the nominal delay
     a = (mid - b_nominal) * (law.BASE_UNITS + law.MID_CODE)
     first = clamp(round(law.code_for(target, a, b_nominal)))
-    period_at(first)
+    if first not in measured:
+        refuse_extra(measured, [law.MID_CODE], f"measures code {first} next")
+        return Step(first, final=False)
 
+    # fit over both and one step toward the fitted code
     a, b = law.fit([(law.MID_CODE, mid), (first, measured[first])], b_nominal)
     wanted = clamp(round(law.code_for(target, a, b)))
     step = max(-1, min(1, wanted - first))
-    candidates = [first]
-    if step:
-        period_at(first + step)
-        candidates.append(first + step)
+    candidates = [first, first + step] if step else [first]
+    if candidates[-1] not in measured:
+        refuse_extra(measured, [law.MID_CODE, first], f"measures code {candidates[-1]} next")
+        return Step(candidates[-1], final=False)
 
+    refuse_extra(measured, [law.MID_CODE] + candidates, f"ends after measuring code {candidates[-1]}")
     best = min(candidates, key=lambda code: abs(measured[code] - target))
-    return TrimResult(code=best, period=measured[best], mid_period=mid, measured=dict(measured))
+    return Step(best, final=True)
+
+
+def trim(measure, target_hz=TARGET_HZ, b_nominal=B_NOMINAL):
+    """Trim a part; measure(code) returns its period in seconds at that code."""
+    measured = {}
+    step = next_step(measured, target_hz, b_nominal)
+    for _ in range(MEASUREMENTS):
+        if step.final:
+            break
+        measured[step.code] = float(measure(step.code))
+        step = next_step(measured, target_hz, b_nominal)
+    if not step.final:
+        raise law.TrimError(f"the procedure did not end after {MEASUREMENTS} measurements")
+
+    return TrimResult(code=step.code, period=measured[step.code], mid_period=measured[law.MID_CODE],
+                      measured=dict(measured))
