@@ -123,6 +123,38 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 The last four are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
+## Trim on the tester
+
+A tester's script trims a part with `python3 -m katro_trim.tester`, which runs one step of the production trim per call. The tool holds no state. Each call is given every period measured so far on the part, as CODE=SECONDS arguments in any order, and prints exactly one line: the next code to measure, or the final code with its measured frequency in hertz. It takes its steps from the same function as the trim bench (next_step in katro_trim/procedure.py), so a part needs two or three measurements. With the periods of the extracted core at tt from the Results table (1.079 MHz at code 32 and 1.0030 MHz at code 25) a script sees:
+
+    $ python3 -m katro_trim.tester --periods 1000
+    measure 32
+    $ python3 -m katro_trim.tester --periods 1000 32=9.268e-7
+    measure 25
+    $ python3 -m katro_trim.tester --periods 1000 32=9.268e-7 25=9.970e-7
+    trimmed 25 1003009.0
+
+The script reads the first word of the line and stops at any word other than measure.
+
+| Line | Exit status | Meaning |
+|---|---|---|
+| measure CODE | 0 | measure the period at CODE and call again with it added |
+| trimmed CODE HZ | 0 | CODE is the trim code, and its measured frequency HZ lies within 1.000 MHz ±1% |
+| missed CODE HZ | 4 | the procedure ended at CODE outside the limit, although the fitted law puts another code of the range within it |
+| unreachable CODE HZ | 3 | no code of 0 to 63 brings the part within the limit, by the measured periods and the law fitted to them, and CODE is the code the procedure ended at |
+| none, a message on stderr | 1 | the periods cannot be fitted by the trim law, because the period does not fall with code or the delay term exceeds 1 us |
+| none, a message on stderr | 2 | bad input |
+
+| Argument | Default | Meaning |
+|---|---|---|
+| CODE=SECONDS | | the period measured at CODE, an integer from 0 to 63, in seconds, for example 32=9.268e-7 |
+| --periods N | 1 | number of periods the counter counts over, so the resolution is one count of the 100 MHz reference (10 ns) divided by N |
+| --resolution SECONDS | 10 ns / N | resolution of one period reading, for another counter. It cannot be given with --periods |
+
+A code may be given more than once, and the mean of its readings is used, as long as they differ by no more than the resolution. Bad input is a period that is not a positive finite number, a code that is not an integer from 0 to 63, readings of one code further apart than the resolution, an unknown argument, and a set of codes other than the ones the procedure asks for, such as a set without code 32.
+
+The counter must count over many periods. Over one period a reading comes in whole counts of 10 ns, and 0.99 us already reads 1.0101 MHz, outside the limit. On the 300 synthetic parts of tests/test_tester.py (a model of the trim law with per-code DAC step errors, not a simulation), 52 of the 298 parts that a code can bring within the limit are reported missed or unreachable when counted over one period, and none when counted over 1000 periods (`python3 -m pytest -q tests`, 20:49 UTC on 2026-12-25). Most of the 52 end on a tie between two codes read 10 ns either side of 1 us, as the note Trim choice by period describes. Over 1000 periods, 4 of the 298 still end on the farther of the two codes around 1 MHz, though within the limit, as the note Trim kept without its neighbour describes.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -130,7 +162,7 @@ The last four are records and are not run by CI. The whole CI run took 27 minute
 | netlist/ | one hand-written SPICE subcircuit a block, the core and the top that join them, and the core's wire loads |
 | layout/ | the Magic script that draws the core |
 | benches/ | ngspice decks of the specification's benches and the block benches, the command benches and post scripts that drive them, and the configuration and scripts of the records in doc/ |
-| katro_trim/ | what a tester runs: the production trim procedure, its law, the period measurement and the waveform reader |
+| katro_trim/ | what a tester runs: the production trim procedure and its command-line step for a tester's script, its law, the period measurement and the waveform reader |
 | tests/ | pytest tests, with their own input files in tests/cases/ |
 | signoff/ | the configuration, the locked corners and rows, and the pending list |
 | doc/ | the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
