@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout test pytest signoff sensitivity crossings mismatch-ff split clean
+.PHONY: osc layout model test pytest signoff sensitivity crossings mismatch-ff split model-records clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -14,7 +14,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/katro_core.tcl </dev/null
 	test -f build/layout/katro_core.mag
 
-test: pytest layout signoff
+# the model bench compiles its own copy; this one fails early on a broken model
+model:
+	mkdir -p build/model
+	openvaf model/katro.va -o build/model/katro.osdi
+
+test: model pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +43,13 @@ crossings:
 
 mismatch-ff:
 	$(PYTHON) benches/mismatch.py ff 30 doc/mismatch_ff.rst
+
+# outside ci: the model bench at 1.8 v, 27 c at each corner, then the model at every
+# code and the trim over 1000 model parts a corner, into doc/model_records.rst. the
+# spreads come from the osc bench's mismatch samples of a whole signoff run.
+MISMATCH_SAMPLES ?= build/signoff/katro/spec/osc
+model-records: layout model
+	$(PYTHON) benches/model_records.py --samples $(MISMATCH_SAMPLES)
 
 # the split bench has no row, so only signoff sim runs it
 split:

@@ -5,7 +5,7 @@ real bias and DAC at mid code. The whole macro runs through $SIGNOFF_NETLIST, wi
 extracted core where signoff gives it.
 """
 
-import math
+import json
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST_FOLDER = ROOT / "netlist"
 MODEL_SOURCE = ROOT / "model" / "katro.va"
 MODEL_NAME = "katro_fitted"
+PARAMETERS_FILE = "parameters.json"
 
 # inter-block wire loads of the drawn core, as in katro_core_wired
 VCAP_WIRE = "78.2f"
@@ -32,12 +33,13 @@ UPB_WIRE = "27.2f"
 # drain of the v-to-i's common-gate device, which loads ix in the core
 IX_DRAIN = "5f"
 
-# threshold passes of the schmitt bench, in ix per second
-COARSE_SLOPE = 0.05e-9 / 1e-9
-FINE_SLOPE = 0.004e-9 / 1e-9
-FINE_SPAN = 20e-9
-# the fast triangles turn this far past each threshold, beyond the delay times the slope
-FAST_MARGIN = 150e-9
+# threshold passes: the coarse one of ix in the trigger bench, the fine ones of vcap
+COARSE_SLOPE = 0.1e-9 / 1e-9
+FINE_SLOPE = 2e-3 / 1e-6
+FINE_SPAN = 15e-3
+# vcap's slope on the way to a slow pass, slow enough that ix's lag or lead there
+# stays well inside FINE_SPAN
+HOP_SLOPE = 0.2 / 1e-6
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -224,10 +226,11 @@ def pwl(points):
 
 
 def coarse_thresholds_source(high=1.3e-6, low=0.1e-6):
+    """A triangle of ix down through both thresholds and back: its points, its turn and its stop."""
     hold = 0.5e-6
     sweep = (high - low) / COARSE_SLOPE
     points = [(0, high), (hold, high), (hold + sweep, low), (hold + 2 * sweep, high)]
-    return points, hold + 2 * sweep + 0.1e-6
+    return points, hold + sweep, hold + 2 * sweep + 0.1e-6
 
 
 def trigger_edges(folder, vdd, stop):
@@ -236,61 +239,17 @@ def trigger_edges(folder, vdd, stop):
     return time, vx, period.crossings(time, up, vdd / 2, "fall"), period.crossings(time, up, vdd / 2, "rise")
 
 
-def coarse_thresholds(folder, vdd, stop):
-    time, ix, falls, rises = trigger_edges(folder, vdd, stop)
-    if falls.size != 1 or rises.size != 1:
-        raise ModelError(f"the trigger switched {falls.size} and {rises.size} times on the slow triangle")
-    return float(np.interp(falls[0], time, ix)), float(np.interp(rises[0], time, ix))
+def coarse_thresholds(folder, vdd, turn, stop):
+    """ix at the first switch on the way down and the first on the way up.
 
-
-def fine_source(ilow, ihigh, slope_top, slope_bottom, cycles=2):
-    """Slow passes through each threshold, then triangles at the loop's own ix slopes.
-
-    The fast triangles turn well past each threshold, so the trigger switches on the
-    way and never waits for the turn.
+    The trigger can switch back and forth for a few tens of nanoseconds on a slow
+    ramp, as its own switching kicks ix, so only the first switch of each way counts.
     """
-    low, high = ilow - FAST_MARGIN, ihigh + FAST_MARGIN
-    slow = 2 * FINE_SPAN / FINE_SLOPE
-    hop = 0.3e-6
-    points = [(0, high)]
-
-    def to(level, duration):
-        points.append((points[-1][0] + duration, level))
-
-    to(high, 0.3e-6)
-    to(ilow + FINE_SPAN, hop)
-    to(ilow - FINE_SPAN, slow)
-    to(low, hop)
-    to(ihigh - FINE_SPAN, hop)
-    to(ihigh + FINE_SPAN, slow)
-    to(high, hop)
-    marks = []
-    for _ in range(cycles):
-        to(high, 0.2e-6)
-        start = points[-1][0]
-        to(low, (high - low) / slope_top)
-        marks.append(("top", start, high, slope_top))
-        to(low, 0.2e-6)
-        start = points[-1][0]
-        to(high, (high - low) / slope_bottom)
-        marks.append(("bottom", start, low, slope_bottom))
-    to(high, 0.1e-6)
-    return points, marks, points[-1][0]
-
-
-def fine_trigger(folder, vdd, stop, ilow, ihigh, marks):
-    """Static thresholds from the slow passes, and the delay of the last fast pass at each edge."""
     time, ix, falls, rises = trigger_edges(folder, vdd, stop)
-    if falls.size != 1 + len(marks) // 2 or rises.size != 1 + len(marks) // 2:
-        raise ModelError(f"the trigger switched {falls.size} and {rises.size} times, not once a pass")
-    low = float(np.interp(falls[0], time, ix))
-    high = float(np.interp(rises[0], time, ix))
-    delays = {}
-    for (edge, start, level, slope), switch in zip(marks, np.sort(np.concatenate([falls[1:], rises[1:]]))):
-        threshold = low if edge == "top" else high
-        crossing = start + abs(level - threshold) / slope
-        delays[edge] = float(switch - crossing)
-    return low, high, delays
+    falls, rises = falls[falls < turn], rises[rises > turn]
+    if falls.size == 0 or rises.size == 0:
+        raise ModelError("the trigger did not switch both ways on the slow triangle")
+    return float(np.interp(falls[0], time, ix)), float(np.interp(rises[0], time, ix))
 
 
 # ramp
@@ -355,57 +314,113 @@ def ramp_figures(folder, vdd):
     return result
 
 
-# v-to-i, lag
+# v-to-i into the trigger
 
-def lag_deck(vdd, temp, header, netlist, points, stop):
-    return head("v-to-i lag", vdd, temp, header, netlist) + f"""
-xv vdd vss vcap ifold isink ix katro_vtoi_wired
+def chain_deck(vdd, temp, header, netlist, points, stop):
+    """The V-to-I driving the trigger through an ammeter, vcap from a source, the ramp as the load."""
+    return head("v-to-i into the trigger", vdd, temp, header, netlist) + f"""
+xv vdd vss vcap ifold isink ixv katro_vtoi_wired
+vix ixv ix 0
+xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
+xr vdd vss ichg idis up upb vcap katro_ramp_wired
 vcap vcap 0 pwl({" ".join(f"{time:.9g} {value:.6g}" for time, value in points)})
-vix ix ixd 0
-xin ixd ixd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwix ix vss {IX_WIRE}
+cwup up vss {UP_WIRE}
+cwupb upb vss {UPB_WIRE}
+cclk clk vss 20f
 
-vichg ichg vss 0
-vidis vdd idis 0
-vio vdd io 0
-vii vdd ii 0
-vib1 vdd ib1 0
-vib2 vdd ib2 0
-
-.save v(vcap) i(vix)
+.save v(vcap) i(vix) v(isink) v(up)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n {stop:g} 0 2n
-wrdata lag.txt v(vcap) i(vix)
+wrdata chain.txt v(vcap) i(vix) v(isink) v(up)
 .endc
 .end
 """
 
 
-def lag_source(vcap_low, vcap_high, slope_up, slope_down):
-    """A vcap triangle at the ramp's own slopes, turning 0.1 V outside the window."""
+def chain_source(vcap_low, vcap_high, slope_up, slope_down, cycles=2):
+    """Slow passes of vcap through each threshold, then triangles at the ramp's own slopes.
+
+    Returns the points, the passes as (edge, approach, start, level, slope) and the stop
+    time. A slow pass holds for a while at its start, so that ix has caught up with vcap
+    after the hop there. Each fast triangle turns 0.1 V past its threshold, well beyond
+    the overshoot.
+    """
     bottom, top = vcap_low - 0.1, vcap_high + 0.1
-    points = [(0.0, bottom), (1e-6, bottom)]
-    points.append((points[-1][0] + (top - bottom) / slope_up, top))
-    points.append((points[-1][0] + 0.3e-6, top))
-    points.append((points[-1][0] + (top - bottom) / slope_down, bottom))
-    points.append((points[-1][0] + 0.3e-6, bottom))
-    return points, points[-1][0]
+    slow = 2 * FINE_SPAN / FINE_SLOPE
+    hold = 0.5e-6
+    points = [(0.0, bottom)]
+    passes = []
+
+    def to(level, duration):
+        points.append((points[-1][0] + duration, level))
+
+    def slow_pass(edge, start, end):
+        approach = points[-1][0]
+        to(start, abs(start - points[-1][1]) / HOP_SLOPE)
+        to(start, hold)
+        passes.append((edge, approach, points[-1][0], start, FINE_SLOPE))
+        to(end, slow)
+
+    to(bottom, 0.5e-6)
+    slow_pass("top", vcap_high - FINE_SPAN, vcap_high + FINE_SPAN)
+    to(top, 0.3e-6)
+    slow_pass("bottom", vcap_low + FINE_SPAN, vcap_low - FINE_SPAN)
+    to(bottom, 0.3e-6)
+    for _ in range(cycles):
+        to(bottom, 0.2e-6)
+        passes.append(("top", points[-1][0], points[-1][0], bottom, slope_up))
+        to(top, (top - bottom) / slope_up)
+        to(top, 0.2e-6)
+        passes.append(("bottom", points[-1][0], points[-1][0], top, slope_down))
+        to(bottom, (top - bottom) / slope_down)
+    to(bottom, 0.1e-6)
+    return points, passes, points[-1][0]
 
 
-def lags(folder, points, stop, ilow, ihigh, vcap_low, vcap_high):
-    data = waveform.load(folder / "lag.txt", stop=stop)
-    time, ix = data["time"], data["i(vix)"]
-    (start_up, bottom), (end_up, top) = points[1], points[2]
-    (start_down, _), (end_down, _) = points[3], points[4]
-    falls = period.crossings(time, ix, ilow, "fall")
-    rises = period.crossings(time, ix, ihigh, "rise")
-    if falls.size != 1 or rises.size != 1:
-        raise ModelError(f"ix crossed its thresholds {falls.size} and {rises.size} times on one vcap triangle")
-    static_top = start_up + (vcap_high - bottom) / (top - bottom) * (end_up - start_up)
-    static_bottom = start_down + (top - vcap_low) / (top - bottom) * (end_down - start_down)
-    return {"lag_top": float(falls[0] - static_top), "lag_bottom": float(rises[0] - static_bottom)}
+def chain_figures(folder, vdd, stop, passes):
+    """Static thresholds from the slow passes, and the lag and delay of the last fast pass at each edge.
+
+    The static thresholds are vcap, ix and the source voltage where the trigger
+    switches on a slow pass. On a fast pass the lag runs from vcap's crossing of
+    its static threshold to ix's crossing of its own, and the delay from there to
+    up at half the supply. On a slow pass the trigger can switch back and forth for
+    a few tens of nanoseconds, as its own switching kicks ix, so each pass counts
+    only its first switch.
+    """
+    data = waveform.load(folder / "chain.txt", stop=stop)
+    time, vcap, ix, vsrc, up = (data[name] for name in ("time", "v(vcap)", "i(vix)", "v(isink)", "v(up)"))
+    switches = {"top": period.crossings(time, up, vdd / 2, "fall"),
+                "bottom": period.crossings(time, up, vdd / 2, "rise")}
+    firsts = []
+    for edge, approach, start, level, slope in passes:
+        later = switches[edge][switches[edge] > approach]
+        if later.size == 0:
+            raise ModelError(f"the trigger did not switch on the {edge} pass from {start * 1e6:.4g} us")
+        if later[0] < start:
+            raise ModelError(f"the trigger switched on the way to the {edge} pass at {start * 1e6:.4g} us")
+        firsts.append(float(later[0]))
+
+    static = {}
+    for (edge, approach, start, level, slope), switch in zip(passes[:2], firsts[:2]):
+        static[edge] = tuple(float(np.interp(switch, time, values)) for values in (vcap, ix, vsrc))
+    (vcap_high, ilow, vsrc_high), (vcap_low, ihigh, vsrc_low) = static["top"], static["bottom"]
+
+    timing = {}
+    for (edge, approach, start, level, slope), switch in zip(passes[2:], firsts[2:]):
+        threshold, current = (vcap_high, ilow) if edge == "top" else (vcap_low, ihigh)
+        crossing = start + abs(level - threshold) / slope
+        inside = (time > start) & (time < switch)
+        kind = "fall" if edge == "top" else "rise"
+        current_crossings = period.crossings(time[inside], ix[inside], current, kind)
+        if current_crossings.size == 0 or not crossing < switch:
+            raise ModelError(f"the trigger switched before vcap or ix reached the {edge} threshold")
+        timing[f"lag_{edge}"] = float(current_crossings[-1] - crossing)
+        timing[f"td_{edge}"] = float(switch - current_crossings[-1])
+    return {"ilow": ilow, "ihigh": ihigh, "vcap_low": vcap_low, "vcap_high": vcap_high,
+            "vsrc_low": vsrc_low, "vsrc_high": vsrc_high, **timing}
 
 
 # the model itself
@@ -502,49 +517,27 @@ def measure(folder, vdd, temp, header, netlist):
         macro.simulate(vtoi_deck(vdd, temp, header, netlist), folder / "vtoi", "vtoi")
         return vtoi_transfer(folder / "vtoi")
 
-    source, coarse_stop = coarse_thresholds_source()
+    source, turn, coarse_stop = coarse_thresholds_source()
 
     def thresholds():
         text = schmitt_deck(vdd, temp, header, netlist, pwl(source), coarse_stop, 0.7, "trigger thresholds")
         macro.simulate(text, folder / "thresholds", "thresholds")
-        return coarse_thresholds(folder / "thresholds", vdd, coarse_stop)
+        return coarse_thresholds(folder / "thresholds", vdd, turn, coarse_stop)
 
     f_transistor, figures["dac"], (vcap, ix, vsrc), (ilow, ihigh) = side_by_side(transistors, dac, transfer, thresholds)
-    ifold = float(ix[0])
     vcap_low, _ = at_current(vcap, ix, vsrc, ihigh)
     vcap_high, _ = at_current(vcap, ix, vsrc, ilow)
 
-    text = ramp_deck(vdd, temp, header, netlist, (vcap_low + vcap_high) / 2)
-    macro.simulate(text, folder / "ramp", "ramp")
+    macro.simulate(ramp_deck(vdd, temp, header, netlist, (vcap_low + vcap_high) / 2), folder / "ramp", "ramp")
     figures["ramp"] = ramp_figures(folder / "ramp", vdd)
-    slope_up = figures["ramp"]["slope_up"]
-    slope_down = figures["ramp"]["slope_down"]
 
-    # ix slopes at each threshold, from the transfer's local gain
-    gain = np.gradient(ix, vcap)
-    slope_top = abs(float(np.interp(vcap_high, vcap, gain))) * slope_up
-    slope_bottom = abs(float(np.interp(vcap_low, vcap, gain))) * slope_down
-    lag_points, lag_stop = lag_source(vcap_low, vcap_high, slope_up, slope_down)
-    trigger_points, marks, trigger_stop = fine_source(ilow, ihigh, slope_top, slope_bottom)
-
-    def lag_run():
-        macro.simulate(lag_deck(vdd, temp, header, netlist, lag_points, lag_stop), folder / "lag", "lag")
-
-    def trigger_run():
-        text = schmitt_deck(vdd, temp, header, netlist, pwl(trigger_points), trigger_stop,
-                            (vcap_low + vcap_high) / 2, "trigger delay")
-        macro.simulate(text, folder / "delay", "delay")
-        return fine_trigger(folder / "delay", vdd, trigger_stop, ilow, ihigh, marks)
-
-    _, (ilow, ihigh, delays) = side_by_side(lag_run, trigger_run)
-    figures["thresholds"] = {"ilow": ilow, "ihigh": ihigh}
-    figures["delay"] = {f"td_{edge}": value for edge, value in delays.items()}
-    vcap_low, vsrc_low = at_current(vcap, ix, vsrc, ihigh)
-    vcap_high, vsrc_high = at_current(vcap, ix, vsrc, ilow)
-    figures["vtoi"] = {"ifold": ifold, "vcap_low": vcap_low, "vcap_high": vcap_high,
-                       "vsrc_low": vsrc_low, "vsrc_high": vsrc_high}
-    figures["lag"] = lags(folder / "lag", lag_points, lag_stop, ilow, ihigh, vcap_low, vcap_high)
-    figures["ix_slope"] = {"top": slope_top, "bottom": slope_bottom}
+    points, passes, stop = chain_source(vcap_low, vcap_high, figures["ramp"]["slope_up"], figures["ramp"]["slope_down"])
+    macro.simulate(chain_deck(vdd, temp, header, netlist, points, stop), folder / "chain", "chain")
+    chain = chain_figures(folder / "chain", vdd, stop, passes)
+    figures["thresholds"] = {name: chain[name] for name in ("ilow", "ihigh")}
+    figures["vtoi"] = {"ifold": float(ix[0]), **{name: chain[name] for name in ("vcap_low", "vcap_high", "vsrc_low", "vsrc_high")}}
+    figures["lag"] = {name: chain[name] for name in ("lag_top", "lag_bottom")}
+    figures["delay"] = {name: chain[name] for name in ("td_top", "td_bottom")}
 
     parameters = fit.parameters(figures)
     frequencies = model_frequencies(folder / "model", vdd, temp, parameters, (0, CODE, law.LAST_CODE))
@@ -557,6 +550,7 @@ def bench():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parameters, figures, frequencies, f_transistor = measure(folder, vdd, temp, header, netlist)
+    (folder / PARAMETERS_FILE).write_text(json.dumps({"vdd": vdd, "temp": temp, "parameters": parameters}, indent=1))
 
     def figure(name, value):
         print(f"{name} = {value:.6g}")
@@ -582,7 +576,9 @@ def bench():
     figure("window_mv", fit.window(parameters) * 1e3)
     figure("lag_top_ns", parameters["lag_top"] * 1e9)
     figure("lag_bottom_ns", parameters["lag_bottom"] * 1e9)
+    figure("vcap_low_v", figures["vtoi"]["vcap_low"])
+    figure("vcap_high_v", figures["vtoi"]["vcap_high"])
     figure("td_top_ns", figures["delay"]["td_top"] * 1e9)
     figure("td_bottom_ns", figures["delay"]["td_bottom"] * 1e9)
-    figure("ix_slope_top_ua_per_us", figures["ix_slope"]["top"])
-    figure("ix_slope_bottom_ua_per_us", figures["ix_slope"]["bottom"])
+    figure("slope_up_v_per_us", figures["ramp"]["slope_up"] * 1e-6)
+    figure("slope_down_v_per_us", figures["ramp"]["slope_down"] * 1e-6)
