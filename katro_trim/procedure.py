@@ -1,4 +1,4 @@
-"""The production trim: measure at mid code, compute, measure again, step by one code at most."""
+"""The production trim: measure at mid code, compute, measure again, then one code beside it."""
 
 import math
 from dataclasses import dataclass, field
@@ -56,6 +56,15 @@ def refuse_extra(measured, asked, following):
         raise ProcedureError(f"{noun} {codes} not asked for, since the procedure {following}")
 
 
+def across(code, value, target):
+    """The step of one code to the far side of the target period, or 0 where there is none."""
+    if value < target and code > law.FIRST_CODE:
+        return -1
+    if value > target and code < law.LAST_CODE:
+        return 1
+    return 0
+
+
 def next_step(measured, target_hz=TARGET_HZ, b_nominal=B_NOMINAL):
     """The next code to measure, or the final code, from the periods measured so far.
 
@@ -84,13 +93,19 @@ def next_step(measured, target_hz=TARGET_HZ, b_nominal=B_NOMINAL):
     a, b = law.fit([(law.MID_CODE, mid), (first, measured[first])], b_nominal)
     wanted = clamp(round(law.code_for(target, a, b)))
     step = max(-1, min(1, wanted - first))
+
+    # a kept code is checked against its neighbour across 1 mhz, because a dac step error or
+    # the nominal b of a short fit can move 1 mhz past the middle of the step unseen
+    if not step:
+        step = across(first, measured[first], target)
     candidates = [first, first + step] if step else [first]
     if candidates[-1] not in measured:
         refuse_extra(measured, [law.MID_CODE, first], f"measures code {candidates[-1]} next")
         return Step(candidates[-1], final=False)
 
+    # compare frequencies, since the period nearer 1 us favours the faster code
     refuse_extra(measured, [law.MID_CODE] + candidates, f"ends after measuring code {candidates[-1]}")
-    best = min(candidates, key=lambda code: abs(measured[code] - target))
+    best = min(candidates, key=lambda code: abs(1 / measured[code] - target_hz))
     return Step(best, final=True)
 
 

@@ -46,6 +46,30 @@ def test_part_needing_mid_code_measures_it_once_and_stays():
     assert result.error_before_trim_pct() == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("needed, neighbour", [(31.6, 31), (32.4, 33)])
+def test_part_computed_at_mid_code_measures_its_neighbour(needed, neighbour):
+    measure, calls = part(needed)
+    result = procedure.trim(measure)
+    assert calls == [32, neighbour]
+    assert result.code == 32
+
+
+def test_kept_code_is_compared_with_its_neighbour_across_1_mhz():
+    # the fit keeps code 25, which runs slow
+    measure, calls = part(25.3)
+    result = procedure.trim(measure)
+    assert calls == [32, 25, 26]
+    assert result.code == 25
+
+
+@pytest.mark.parametrize("needed, code", [(-3.0, law.FIRST_CODE), (70.0, law.LAST_CODE)])
+def test_end_code_has_no_neighbour_outside_the_range(needed, code):
+    measure, calls = part(needed)
+    result = procedure.trim(measure)
+    assert calls == [32, code]
+    assert result.code == code
+
+
 def test_step_never_exceeds_one_code():
     # a part whose law is far from the nominal delay: the second estimate is far off
     def measure(code):

@@ -113,8 +113,13 @@ def test_no_measurement_asks_for_mid_code():
     assert tester.run([]).line == "measure 32"
 
 
+def test_kept_code_asks_for_its_neighbour_across_1_mhz():
+    assert tester.run(["32=9.268e-7", "25=1.003e-6"]).line == "measure 26"
+    assert tester.run(["32=9.268e-7", "25=0.997e-6"]).line == "measure 24"
+
+
 def test_final_line_carries_code_and_frequency():
-    report = tester.run(["32=9.268e-7", "25=1.003e-6"])
+    report = tester.run(["32=9.268e-7", "25=1.003e-6", "26=0.993e-6"])
     assert report.line == "trimmed 25 997009.0"
     assert report.exit_status == tester.EXIT_STEP
 
@@ -190,7 +195,7 @@ BAD_INPUT = {
     "both periods and resolution": ["--periods", "10", "--resolution", "1e-9"],
     "no mid code": ["25=1e-6"],
     "wrong second code": ["32=9.268e-7", "26=1e-6"],
-    "code after the end": ["32=9.268e-7", "25=1.003e-6", "26=0.99e-6"],
+    "code after the end": ["32=9.268e-7", "25=1.003e-6", "26=0.993e-6", "27=0.983e-6"],
     "step the procedure did not ask for": ["32=9.268e-7", "25=1.003e-6", "24=1.013e-6"],
 }
 
@@ -212,9 +217,8 @@ def test_bad_measurement_names_its_argument():
         tester.run(["32=9.268e-7", "33=1e-6", "25=1e-6"])
 
 
-# listed miss: a part needing 35.498 with b 10 ns under nominal measures codes 35 and 36
-# and keeps 36, which is nearer in period but 0.002% beyond half a step in frequency
-@pytest.mark.xfail(strict=True, reason="the procedure keeps the code nearer in period, not in frequency")
+# a part needing 35.498 with b 10 ns under nominal: code 36 lies nearer 1 us in period,
+# but 0.002% beyond half a step in frequency
 def test_final_code_is_the_nearer_in_frequency():
     measure = ideal(35.498, b=0.03e-6)
     report, measured = drive(measure)
@@ -223,9 +227,8 @@ def test_final_code_is_the_nearer_in_frequency():
     assert abs(error[report.code]) <= (error[36] - error[35]) / 2
 
 
-# listed miss: with code 21 a tenth of a unit high, a part needing 21.52 stays at code 22
-# (+0.539%) without measuring code 21 (-0.472%), 0.034% beyond half a step
-@pytest.mark.xfail(strict=True, reason="the procedure never measures the neighbour of a code it keeps")
+# code 21 a tenth of a unit high puts 1 MHz past the middle of the step: the fit keeps
+# code 22 at +0.539%, and code 21 runs -0.472%
 def test_small_step_is_seen_from_both_sides():
     law_periods = ideal(21.52)
     a = (TARGET - procedure.B_NOMINAL) * (law.BASE_UNITS + 21.52)
@@ -339,13 +342,7 @@ def test_quantization_is_one_count():
             assert np.all(difference <= COUNT / periods_counted)
 
 
-# listed miss at 1000 periods: 4 of 298 reachable parts (201, 261, 276 and 278) keep their
-# computed code unmeasured on the other side and land 0.017 to 0.081% beyond half a step
-@pytest.mark.parametrize("periods_counted", [
-    1,
-    pytest.param(1000, marks=pytest.mark.xfail(
-        strict=True, reason="the procedure never measures the neighbour of a code it keeps")),
-])
+@pytest.mark.parametrize("periods_counted", [1, 1000])
 def test_reachable_parts_land_within_half_a_step(periods_counted):
     misses = []
     for index, (part, report) in enumerate(zip(population(), trimmed(periods_counted))):
@@ -368,11 +365,11 @@ def test_unreachable_parts_are_reported(periods_counted):
 
 
 # listed miss at one period: a period reads in whole counts of 10 ns, and 0.99 us is already
-# 1.0101 MHz, so 52 of 298 reachable parts read outside the limit at their final code, most
-# of them on a tie between 0.99 and 1.01 us
+# 1.0101 MHz, so 4 of 298 reachable parts (67, 132, 147 and 215) read 0.99 us at their final
+# code, which lies 0.02 to 0.89% fast
 @pytest.mark.parametrize("periods_counted", [
     pytest.param(1, marks=pytest.mark.xfail(
-        strict=True, reason="readings in whole counts of 10 ns are as coarse as the limit, and a tie keeps the computed code")),
+        strict=True, reason="readings in whole counts of 10 ns are as coarse as the limit")),
     1000,
 ])
 def test_reachable_parts_are_reported_trimmed(periods_counted):

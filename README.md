@@ -36,7 +36,17 @@ The five blocks are hand-written SPICE subcircuits in netlist/, one a file, and 
 | core | katro_core | ramp, V-to-I and Schmitt trigger, drawn as one layout by layout/katro_core.tcl |
 | top | katro | bias, DAC and core |
 
-The trim law is T(code) = A/(64 + code) + B, where B is four loop delays less the lead that the capacitance on the V-to-I's source gives ix, 32 to 52 ns on the extracted core. C is sized so that the extracted core needs a code near 25 at tt, 46 at ss and 6 at ff. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.04 us, measures again, fits A and B to both measurements and steps by one code at most. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so.
+The trim law is T(code) = A/(64 + code) + B, where B is four loop delays less the lead that the capacitance on the V-to-I's source gives ix, 32 to 52 ns on the extracted core. C is sized so that the extracted core needs a code near 25 at tt, 46 at ss and 6 at ff. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.04 us, measures again and fits A and B to both measurements. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so. If the fitted law asks for another code, the procedure measures the code one step toward it. If it keeps the computed code, the procedure measures the neighbour on the far side of 1 MHz, one code lower when the computed code runs fast and one higher when it runs slow. Of the computed code and the one beside it, the code whose frequency lies nearer 1.000 MHz is kept. A part therefore takes at most three measurements, and two where code 32 is itself the computed code. No neighbour is measured at code 0 running fast, at code 63 running slow, or for a period that reads exactly 1 us.
+
+The trim bench on the extracted core measures these codes (`KATRO_WORKERS=3 signoff sim signoff/katro.toml trim --corner tt --samples 0 --out build/trimfix/tt`, and the same for ss and ff, 21:00 to 21:11 UTC on 2026-12-25, extracted core with the bias and the DAC as schematics, 1.8 V and 27 C). The kept codes and frequencies are those of the Results table.
+
+| Corner | Code 32 | Computed code | Code beside it | Kept |
+|---|---|---|---|---|
+| tt | 1.0786 MHz | 25, 1.0030 MHz | 24, 0.9920 MHz | 25 |
+| ss | 0.8759 MHz | 46, 0.9969 MHz | 47, 1.0055 MHz | 46 |
+| ff | 1.3638 MHz | 5, 0.9923 MHz | 6, 1.0063 MHz | 6 |
+
+At ff the fit asks for code 6, one step from the computed code 5. At tt and ss the fit keeps the computed code, and the neighbour across 1 MHz is measured.
 
 The core is drawn in Magic by one Tcl script, layout/katro_core.tcl, which places the kit's generated devices on a grid of rows and joins them with straight metal: a metal2 riser from every terminal to a metal3 track of its net in the channel above the row, and a metal4 spine near the net's risers where a net spans rows. Each device's parameters are one line of the table at the top of the script. `make layout` writes the cells into build/layout/, and every bench of signoff/katro.toml runs the core's extraction. The block benches of the ramp, the V-to-I and the Schmitt trigger use the wrapper subcircuits of netlist/katro_core_wires.spice, which load the blocks' inner nets with the capacitance that the extraction gives them, since LVS refuses ideal elements in the blocks themselves.
 
@@ -125,14 +135,16 @@ The last four are records and are not run by CI. The whole CI run took 27 minute
 
 ## Trim on the tester
 
-A tester's script trims a part with `python3 -m katro_trim.tester`, which runs one step of the production trim per call. The tool holds no state. Each call is given every period measured so far on the part, as CODE=SECONDS arguments in any order, and prints exactly one line: the next code to measure, or the final code with its measured frequency in hertz. It takes its steps from the same function as the trim bench (next_step in katro_trim/procedure.py), so a part needs two or three measurements. With the periods of the extracted core at tt from the Results table (1.079 MHz at code 32 and 1.0030 MHz at code 25) a script sees:
+A tester's script trims a part with `python3 -m katro_trim.tester`, which runs one step of the production trim per call. The tool holds no state. Each call is given every period measured so far on the part, as CODE=SECONDS arguments in any order, and prints exactly one line: the next code to measure, or the final code with its measured frequency in hertz. It takes its steps from the same function as the trim bench (next_step in katro_trim/procedure.py), so a part needs at most three measurements. With the periods of the extracted core at tt from the trim bench above a script sees:
 
     $ python3 -m katro_trim.tester --periods 1000
     measure 32
-    $ python3 -m katro_trim.tester --periods 1000 32=9.268e-7
+    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7
     measure 25
-    $ python3 -m katro_trim.tester --periods 1000 32=9.268e-7 25=9.970e-7
-    trimmed 25 1003009.0
+    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7 25=9.9697e-7
+    measure 24
+    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7 25=9.9697e-7 24=1.0081e-6
+    trimmed 25 1003039.2
 
 The script reads the first word of the line and stops at any word other than measure.
 
@@ -153,7 +165,7 @@ The script reads the first word of the line and stops at any word other than mea
 
 A code may be given more than once, and the mean of its readings is used, as long as they differ by no more than the resolution. Bad input is a period that is not a positive finite number, a code that is not an integer from 0 to 63, readings of one code further apart than the resolution, an unknown argument, and a set of codes other than the ones the procedure asks for, such as a set without code 32.
 
-The counter must count over many periods. Over one period a reading comes in whole counts of 10 ns, and 0.99 us already reads 1.0101 MHz, outside the limit. On the 300 synthetic parts of tests/test_tester.py (a model of the trim law with per-code DAC step errors, not a simulation), 52 of the 298 parts that a code can bring within the limit are reported missed or unreachable when counted over one period, and none when counted over 1000 periods (`python3 -m pytest -q tests`, 20:49 UTC on 2026-12-25). Most of the 52 end on a tie between two codes read 10 ns either side of 1 us, as the note Trim choice by period describes. Over 1000 periods, 4 of the 298 still end on the farther of the two codes around 1 MHz, though within the limit, as the note Trim kept without its neighbour describes.
+The counter must count over many periods. Over one period a reading comes in whole counts of 10 ns, and 0.99 us already reads 1.0101 MHz, outside the limit. On the 300 synthetic parts of tests/test_tester.py (a model of the trim law with per-code DAC step errors, not a simulation), every one of the 298 parts that a code can bring within the limit is reported trimmed when counted over 1000 periods, and ends within half a step of 1 MHz, allowing for the resolution of the reading (`python3 -m pytest -q tests`, 21:12 UTC on 2026-12-25). Counted over one period, 4 of the 298 are reported missed or unreachable, because their final code reads 0.99 us although it runs only 0.02 to 0.89% fast. The notes Trim choice by period and Trim kept without its neighbour describe the two ways in which the procedure used to end on the farther code.
 
 ## Layout of the repository
 
