@@ -214,7 +214,7 @@ visink vdd isink 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:g} 0 2n
+tran 1n {stop:.9g} 0 2n
 wrdata trigger.txt v(vx) v(up)
 .endc
 .end
@@ -333,7 +333,7 @@ cclk clk vss 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:g} 0 2n
+tran 1n {stop:.9g} 0 2n
 wrdata chain.txt v(vcap) i(vix) v(isink) v(up)
 .endc
 .end
@@ -377,7 +377,7 @@ def chain_source(vcap_low, vcap_high, slope_up, slope_down, cycles=2):
         passes.append(("bottom", points[-1][0], points[-1][0], top, slope_down))
         to(bottom, (top - bottom) / slope_down)
     to(bottom, 0.1e-6)
-    return points, passes, points[-1][0]
+    return points, passes, round(points[-1][0], 9)
 
 
 def chain_figures(folder, vdd, stop, passes):

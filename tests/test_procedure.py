@@ -25,9 +25,9 @@ def test_trim_lands_within_one_percent(needed):
 
 
 # listed miss: with b 56 ns off, a part that needs code 3.2 is first sent to code 5, and the
-# one-code step leaves it at code 4, 1.15% fast
+# one-code step leaves it at code 4, 1.07% fast
 @pytest.mark.parametrize("needed", [
-    pytest.param(3.2, marks=pytest.mark.xfail(strict=True, reason="one-code step from code 5 ends 1.15% fast")),
+    pytest.param(3.2, marks=pytest.mark.xfail(strict=True, reason="one-code step from code 5 ends 1.07% fast")),
     58.1,
 ])
 def test_trim_with_a_wrong_nominal_delay_steps_one_code(needed):
