@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout test pytest signoff sensitivity crossings mismatch-ff split clean
+.PHONY: osc layout test pytest signoff sensitivity crossings mismatch-ff split plots plots-transistor clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -42,6 +42,15 @@ mismatch-ff:
 # the split bench has no row, so only signoff sim runs it
 split:
 	signoff sim $(CONFIG) split --corner ss --samples 0
+
+# datasheet plots into doc/plots, outside ci. codes.png is drawn from the model's
+# build/model/codes.csv, and plots fails on it while that file is missing
+TRANSISTOR_PLOTS := waveform temperature supply_split layout
+plots: layout
+	$(PYTHON) -m benches.plots $(TRANSISTOR_PLOTS) codes
+
+plots-transistor: layout
+	$(PYTHON) -m benches.plots $(TRANSISTOR_PLOTS)
 
 clean:
 	rm -rf build .pytest_cache

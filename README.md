@@ -60,7 +60,7 @@ Design failures met on the way are described in doc/notes/, and the review of th
 | trim0 .. trim5 | input | static trim code, trim5 is the MSB, CMOS levels of vdd |
 | clk | output | 1.000 MHz after trim, drives 20 fF |
 
-The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in netlist/katro.spice.
+The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in netlist/katro.spice. The datasheet, doc/datasheet.rst, gives the operating conditions, the electrical characteristics and the trim procedure.
 
 ## Results
 
@@ -109,7 +109,7 @@ Figures of the schematic against the extraction, at tt and code 32 (osc bench), 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which every run prints.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest (.ci/run installs the Python packages). The layout plot also needs the Python that holds KLayout's module, named by $PYTHON_EXE. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which every run prints.
 
 | Command | What it does |
 |---|---|
@@ -120,8 +120,10 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make split` | the period of the whole macro split into its terms at ss, at 1.4 and 1.8 V |
 | `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
 | `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
+| `make plots` | the datasheet's plots into doc/plots/, simulated through signoff at tt (benches/plots.toml), with the frequency against code from the model's build/model/codes.csv, and fails while that file is missing |
+| `make plots-transistor` | the same plots without the model's |
 
-The last four are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+The last six are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Layout of the repository
 
@@ -133,4 +135,4 @@ The last four are records and are not run by CI. The whole CI run took 27 minute
 | katro_trim/ | what a tester runs: the production trim procedure, its law, the period measurement and the waveform reader |
 | tests/ | pytest tests, with their own input files in tests/cases/ |
 | signoff/ | the configuration, the locked corners and rows, and the pending list |
-| doc/ | the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
