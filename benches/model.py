@@ -25,13 +25,6 @@ MODEL_SOURCE = ROOT / "model" / "katro.va"
 MODEL_NAME = "katro_fitted"
 PARAMETERS_FILE = "parameters.json"
 
-# inter-block wire loads of the drawn core, as in katro_core_wired
-VCAP_WIRE = "78.2f"
-IX_WIRE = "24.7f"
-UP_WIRE = "29.0f"
-UPB_WIRE = "27.2f"
-# drain of the v-to-i's common-gate device, which loads ix in the core
-IX_DRAIN = "5f"
 
 # threshold passes: the coarse one of ix in the trigger bench, the fine ones of vcap
 COARSE_SLOPE = 0.1e-9 / 1e-9
@@ -152,7 +145,9 @@ xv vdd vss vcap ifold isink ix katro_vtoi_wired
 vcap vcap 0 pwl 0 {start:g} {VTOI_SETTLE:g} {start:g} {VTOI_SETTLE + duration:g} {stop:g}
 vix ix ixd 0
 xin ixd ixd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwix ix vss {IX_WIRE}
+xlinks vdd vss vcap ix up upb katro_links
+vup up vss 0
+vupb upb vss {vdd:g}
 
 vichg ichg vss 0
 vidis vdd idis 0
@@ -197,15 +192,14 @@ def schmitt_deck(vdd, temp, header, netlist, source, stop, vcap_hold, title):
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
 xr vdd vss ichg idis up upb vcap katro_ramp_wired
 vcap vcap 0 {vcap_hold:.6g}
-cwup up vss {UP_WIRE}
-cwupb upb vss {UPB_WIRE}
+xlinks vdd vss vcap ix up upb katro_links
 cclk clk vss 20f
 
 vx vx 0 pwl({source})
 gix vss ix vx 0 1u
 rix ix vss 100meg
-cix ix vss {IX_WIRE}
-cixd ix vss {IX_DRAIN}
+* drain of the v-to-i's common-gate device, which loads ix in the core
+cixd ix vss 5f
 
 vifold vdd ifold 0
 visink vdd isink 0
@@ -268,9 +262,7 @@ vmchg ichg chg 0
 vmdis dis idis 0
 xv vdd vss vcap ifold isink ix katro_vtoi_wired
 xin ix ix vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwvcap vcap vss {VCAP_WIRE}
-cwup up vss {UP_WIRE}
-cwupb upb vss {UPB_WIRE}
+xlinks vdd vss vcap ix up upb katro_links
 
 vsq sq 0 pulse(0 {vdd:g} {half:g} 2n 2n {half - 2e-9:g} {2 * half:g})
 xi1p upb sq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -316,39 +308,41 @@ def ramp_figures(folder, vdd):
 
 # v-to-i into the trigger
 
-def chain_deck(vdd, temp, header, netlist, points, stop):
-    """The V-to-I driving the trigger through an ammeter, vcap from a source, the ramp as the load."""
-    return head("v-to-i into the trigger", vdd, temp, header, netlist) + f"""
+def chain_deck(vdd, temp, header, netlist, title, drive, stop, start=0.0):
+    """The V-to-I driving the trigger through an ammeter, with the ramp as the load of up and upb.
+
+    drive holds the lines that set vcap. The ramp's own vcap is held on a source of
+    its own, so that only the drive moves vcap.
+    """
+    return head(title, vdd, temp, header, netlist) + f"""
 xv vdd vss vcap ifold isink ixv katro_vtoi_wired
 vix ixv ix 0
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
-xr vdd vss ichg idis up upb vcap katro_ramp_wired
-vcap vcap 0 pwl({" ".join(f"{time:.9g} {value:.6g}" for time, value in points)})
-cwix ix vss {IX_WIRE}
-cwup up vss {UP_WIRE}
-cwupb upb vss {UPB_WIRE}
+xr vdd vss ichg idis up upb held katro_ramp_wired
+vheld held vss {{({vdd:g})/2}}
+xlinks vdd vss vcap ix up upb katro_links
 cclk clk vss 20f
+{drive}
 
 .save v(vcap) i(vix) v(isink) v(up)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:.9g} 0 2n
+tran 1n {stop:.9g} {start:.9g} 2n
 wrdata chain.txt v(vcap) i(vix) v(isink) v(up)
 .endc
 .end
 """
 
 
-def chain_source(vcap_low, vcap_high, slope_up, slope_down, cycles=2):
-    """Slow passes of vcap through each threshold, then triangles at the ramp's own slopes.
+def static_source(vcap_low, vcap_high):
+    """Slow passes of vcap through each threshold.
 
-    Returns the points, the passes as (edge, approach, start, level, slope) and the stop
-    time. A slow pass holds for a while at its start, so that ix has caught up with vcap
-    after the hop there. Each fast triangle turns 0.1 V past its threshold, well beyond
-    the overshoot.
+    Returns the points, the passes as (edge, approach, start) and the stop time. A
+    pass holds for a while at its start, so that ix has caught up with vcap after
+    the hop there.
     """
-    bottom, top = vcap_low - 0.1, vcap_high + 0.1
+    bottom = vcap_low - 0.1
     slow = 2 * FINE_SPAN / FINE_SLOPE
     hold = 0.5e-6
     points = [(0.0, bottom)]
@@ -361,66 +355,90 @@ def chain_source(vcap_low, vcap_high, slope_up, slope_down, cycles=2):
         approach = points[-1][0]
         to(start, abs(start - points[-1][1]) / HOP_SLOPE)
         to(start, hold)
-        passes.append((edge, approach, points[-1][0], start, FINE_SLOPE))
+        passes.append((edge, approach, points[-1][0]))
         to(end, slow)
 
     to(bottom, 0.5e-6)
     slow_pass("top", vcap_high - FINE_SPAN, vcap_high + FINE_SPAN)
-    to(top, 0.3e-6)
     slow_pass("bottom", vcap_low + FINE_SPAN, vcap_low - FINE_SPAN)
     to(bottom, 0.3e-6)
-    for _ in range(cycles):
-        to(bottom, 0.2e-6)
-        passes.append(("top", points[-1][0], points[-1][0], bottom, slope_up))
-        to(top, (top - bottom) / slope_up)
-        to(top, 0.2e-6)
-        passes.append(("bottom", points[-1][0], points[-1][0], top, slope_down))
-        to(bottom, (top - bottom) / slope_down)
-    to(bottom, 0.1e-6)
     return points, passes, round(points[-1][0], 9)
 
 
-def chain_figures(folder, vdd, stop, passes):
-    """Static thresholds from the slow passes, and the lag and delay of the last fast pass at each edge.
-
-    The static thresholds are vcap, ix and the source voltage where the trigger
-    switches on a slow pass. On a fast pass the lag runs from vcap's crossing of
-    its static threshold to ix's crossing of its own, and the delay from there to
-    up at half the supply. On a slow pass the trigger can switch back and forth for
-    a few tens of nanoseconds, as its own switching kicks ix, so each pass counts
-    only its first switch.
-    """
+def chain_data(folder, vdd, stop):
     data = waveform.load(folder / "chain.txt", stop=stop)
-    time, vcap, ix, vsrc, up = (data[name] for name in ("time", "v(vcap)", "i(vix)", "v(isink)", "v(up)"))
-    switches = {"top": period.crossings(time, up, vdd / 2, "fall"),
-                "bottom": period.crossings(time, up, vdd / 2, "rise")}
-    firsts = []
-    for edge, approach, start, level, slope in passes:
+    time = data["time"]
+    switches = {"top": period.crossings(time, data["v(up)"], vdd / 2, "fall"),
+                "bottom": period.crossings(time, data["v(up)"], vdd / 2, "rise")}
+    return data, switches
+
+
+def static_thresholds(folder, vdd, stop, passes):
+    """vcap, ix and the source voltage where the trigger first switches on each slow pass.
+
+    On a slow pass the trigger can switch back and forth for a few tens of
+    nanoseconds, as its own switching kicks ix, so each pass counts only its first
+    switch.
+    """
+    data, switches = chain_data(folder, vdd, stop)
+    found = {}
+    for edge, approach, start in passes:
         later = switches[edge][switches[edge] > approach]
         if later.size == 0:
             raise ModelError(f"the trigger did not switch on the {edge} pass from {start * 1e6:.4g} us")
         if later[0] < start:
             raise ModelError(f"the trigger switched on the way to the {edge} pass at {start * 1e6:.4g} us")
-        firsts.append(float(later[0]))
-
-    static = {}
-    for (edge, approach, start, level, slope), switch in zip(passes[:2], firsts[:2]):
-        static[edge] = tuple(float(np.interp(switch, time, values)) for values in (vcap, ix, vsrc))
-    (vcap_high, ilow, vsrc_high), (vcap_low, ihigh, vsrc_low) = static["top"], static["bottom"]
-
-    timing = {}
-    for (edge, approach, start, level, slope), switch in zip(passes[2:], firsts[2:]):
-        threshold, current = (vcap_high, ilow) if edge == "top" else (vcap_low, ihigh)
-        crossing = start + abs(level - threshold) / slope
-        inside = (time > start) & (time < switch)
-        kind = "fall" if edge == "top" else "rise"
-        current_crossings = period.crossings(time[inside], ix[inside], current, kind)
-        if current_crossings.size == 0 or not crossing < switch:
-            raise ModelError(f"the trigger switched before vcap or ix reached the {edge} threshold")
-        timing[f"lag_{edge}"] = float(current_crossings[-1] - crossing)
-        timing[f"td_{edge}"] = float(switch - current_crossings[-1])
+        found[edge] = [float(np.interp(later[0], data["time"], data[name])) for name in ("v(vcap)", "i(vix)", "v(isink)")]
+    (vcap_high, ilow, vsrc_high), (vcap_low, ihigh, vsrc_low) = found["top"], found["bottom"]
     return {"ilow": ilow, "ihigh": ihigh, "vcap_low": vcap_low, "vcap_high": vcap_high,
-            "vsrc_low": vsrc_low, "vsrc_high": vsrc_high, **timing}
+            "vsrc_low": vsrc_low, "vsrc_high": vsrc_high}
+
+
+LOOP_STOP = 14e-6
+LOOP_SETTLE = 8e-6
+
+
+def loop_drive(c, charge, discharge, vdd, start):
+    """vcap from an ideal ramp: the currents of the ramp bench on its capacitance, steered by up.
+
+    The integrator sits on a node of its own and vcap follows it through a voltage
+    source, so that the V-to-I's gate and the links do not load it.
+    """
+    return f"""bramp vss integral i = {{{charge:.6g}*v(up)/{vdd:g} - {discharge:.6g}*(1 - v(up)/{vdd:g})}}
+cintegral integral vss {c:.6g}
+evcap vcap vss integral vss 1
+.ic v(integral)={start:.6g}"""
+
+
+def loop_timing(folder, vdd, stop, static):
+    """Lag and delay of each edge, averaged over the loop's last cycles.
+
+    The lag runs from vcap's crossing of its static threshold to ix's crossing of its
+    own, and the delay from there to up at half the supply. The lead of the source's
+    capacitance can make a lag negative.
+    """
+    data, switches = chain_data(folder, vdd, stop)
+    time, vcap, ix = data["time"], data["v(vcap)"], data["i(vix)"]
+    timing = {}
+    for edge, kind, threshold, current in (("top", "fall", static["vcap_high"], static["ilow"]),
+                                           ("bottom", "rise", static["vcap_low"], static["ihigh"])):
+        lags, delays = [], []
+        for switch in switches[edge][switches[edge] > LOOP_SETTLE]:
+            # the last crossings of vcap and ix before this switch, within half a period
+            window = (time > switch - 0.4e-6) & (time <= switch)
+            vcap_crossings = period.crossings(time[window], vcap[window], threshold, "rise" if edge == "top" else "fall")
+            ix_crossings = period.crossings(time[window], ix[window], current, kind)
+            if vcap_crossings.size == 0 or ix_crossings.size == 0:
+                raise ModelError(f"no crossing of the {edge} threshold before the switch at {switch * 1e6:.4g} us")
+            lags.append(ix_crossings[-1] - vcap_crossings[-1])
+            delays.append(switch - ix_crossings[-1])
+        if len(delays) < 3:
+            raise ModelError(f"the loop switched only {len(delays)} times at its {edge} after settling")
+        timing[f"lag_{edge}"] = float(np.mean(lags))
+        timing[f"td_{edge}"] = float(np.mean(delays))
+        if not timing[f"td_{edge}"] > 0:
+            raise ModelError(f"the trigger switched before ix reached its {edge} threshold")
+    return timing
 
 
 # the model itself
@@ -531,13 +549,28 @@ def measure(folder, vdd, temp, header, netlist):
     macro.simulate(ramp_deck(vdd, temp, header, netlist, (vcap_low + vcap_high) / 2), folder / "ramp", "ramp")
     figures["ramp"] = ramp_figures(folder / "ramp", vdd)
 
-    points, passes, stop = chain_source(vcap_low, vcap_high, figures["ramp"]["slope_up"], figures["ramp"]["slope_down"])
-    macro.simulate(chain_deck(vdd, temp, header, netlist, points, stop), folder / "chain", "chain")
-    chain = chain_figures(folder / "chain", vdd, stop, passes)
-    figures["thresholds"] = {name: chain[name] for name in ("ilow", "ihigh")}
-    figures["vtoi"] = {"ifold": float(ix[0]), **{name: chain[name] for name in ("vcap_low", "vcap_high", "vsrc_low", "vsrc_high")}}
-    figures["lag"] = {name: chain[name] for name in ("lag_top", "lag_bottom")}
-    figures["delay"] = {name: chain[name] for name in ("td_top", "td_bottom")}
+    points, passes, static_stop = static_source(vcap_low, vcap_high)
+    ramp = figures["ramp"]
+    c = (ramp["ichg"] / ramp["slope_up"] + ramp["idis"] / ramp["slope_down"]) / 2
+    # the loop starts below the window, where the trigger has one state only
+    drive = loop_drive(c, ramp["ichg"], ramp["idis"], vdd, vcap_low - 0.05)
+
+    def static_run():
+        source = f"vcap vcap vss pwl({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})"
+        text = chain_deck(vdd, temp, header, netlist, "static thresholds", source, static_stop)
+        macro.simulate(text, folder / "static", "static")
+        return static_thresholds(folder / "static", vdd, static_stop, passes)
+
+    def loop_run():
+        text = chain_deck(vdd, temp, header, netlist, "loop on an ideal ramp", drive, LOOP_STOP)
+        macro.simulate(text, folder / "loop", "loop")
+
+    static, _ = side_by_side(static_run, loop_run)
+    timing = loop_timing(folder / "loop", vdd, LOOP_STOP, static)
+    figures["thresholds"] = {name: static[name] for name in ("ilow", "ihigh")}
+    figures["vtoi"] = {"ifold": float(ix[0]), **{name: static[name] for name in ("vcap_low", "vcap_high", "vsrc_low", "vsrc_high")}}
+    figures["lag"] = {name: timing[name] for name in ("lag_top", "lag_bottom")}
+    figures["delay"] = {name: timing[name] for name in ("td_top", "td_bottom")}
 
     parameters = fit.parameters(figures)
     frequencies = model_frequencies(folder / "model", vdd, temp, parameters, (0, CODE, law.LAST_CODE))
