@@ -17,5 +17,6 @@ xnd vdd up sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xcas sink ichg idis vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts idis near 0.3 v, between the dac's 0.2 v and the bottom of vcap
 
 * charge compensation
-xdum vcap up vcap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancels the channel charge of xnc and the overlap of xpc, width set in the ramp bench
+* junction areas as drawn
+xdum vcap up vcap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.87 pd=2.58 ps=7.74 $ cancels the channel charge of xnc and the overlap of xpc, width set in the ramp bench
 .ends katro_ramp

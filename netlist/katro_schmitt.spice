@@ -14,7 +14,7 @@ xnpv vdd gv io vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * when ga rises, xnpa's overlap and channel charge kick ix up by about 17 mv against
 * the edge, and at ff, 27 c that glitched up. xnpd is turned off by gv half a
 * nanosecond earlier and returns the same charge.
-xnpd ix gv ix vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half xnpa, both ends on ix
+xnpd ix gv ix vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=1.2818 pd=1.58 ps=12.32 $ half xnpa, both ends on ix
 
 * clamp reference, vr is the clamp centre and vf the follower gate
 xpb1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib1
@@ -35,13 +35,14 @@ xnda ix ix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xpb2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for ib2
 xpl1a b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 xpl1b b ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
-xng b ix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four xnda, more gain put the threshold's corner spread above 0.1 ua
+* junction areas of xng, xpl2, xnh and xnpd are those of the drawn layout
+xng b ix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.66 ps=9.24 $ four xnda, more gain put the threshold's corner spread above 0.1 ua
 xnfb vdd vf b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xnfr, 60 nA quiescent
 xndb b b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter xndr
 
 * second gain stage, full swing c
-xpl2 c ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of w/l, 2.24 ua
-xnh c b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen xndb, wider loads b and slows the loop
+xpl2 c ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ four units of w/l, 2.24 ua
+xnh c b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.32 as=1.9 pd=9.32 ps=13.9 $ sixteen xndb, wider loads b and slows the loop
 
 * logic, n1 in antiphase with up
 xinc_n n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on c

@@ -15,7 +15,8 @@ xpo8 fold ifold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * v-to-i device
 * draw xn in deep n-well with its p-well tied to src. with the body on vss the
 * gate-source step grows from 48 mv to 107 mv at tt and the swing by 17%.
-xn fold vcap src src sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 80 for weak inversion, short l keeps the gate charge small
+* junction areas as drawn, where the eight fingers share their diffusion
+xn fold vcap src src sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ w/l 80 for weak inversion, short l keeps the gate charge small
 * the dac's isink units sink a fixed 0.64 ua from src beside r, so xn runs at 0.96
 * to 1.6 ua. that cuts its gate-source step between the thresholds from 48 mv to
 * 25 mv, and the step's shift with the window's position fivefold.
