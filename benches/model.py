@@ -63,6 +63,14 @@ def block_includes(netlist):
     return "\n".join(f".include {path}" for path in files)
 
 
+def routes():
+    """The top's routes between the DAC and the core, as netlist/katro.spice loads them."""
+    lines = [line for line in macro.top_subcircuit().splitlines() if line.lower().startswith("cw_")]
+    if not lines:
+        raise ModelError("netlist/katro.spice holds no route loads")
+    return "\n".join(lines)
+
+
 def head(title, vdd, temp, header, netlist, code=CODE):
     trim = " ".join("vdd" if value else "vss" for value in macro.trim_bits(code))
     return f"""katro model bench, {title}
@@ -75,6 +83,7 @@ vsupply vdd 0 {vdd:g}
 vground vss 0 0
 xb vdd vss iref katro_bias
 xd vdd vss iref {trim} ichg idis io ii ifold ib1 ib2 isink katro_dac
+{routes()}
 """
 
 
@@ -309,17 +318,14 @@ def ramp_figures(folder, vdd):
 # v-to-i into the trigger
 
 def chain_deck(vdd, temp, header, netlist, title, drive, stop, start=0.0):
-    """The V-to-I driving the trigger through an ammeter, with the ramp as the load of up and upb.
+    """The V-to-I driving the trigger through an ammeter.
 
-    drive holds the lines that set vcap. The ramp's own vcap is held on a source of
-    its own, so that only the drive moves vcap.
+    drive holds the lines that set vcap and load up and upb with the ramp.
     """
     return head(title, vdd, temp, header, netlist) + f"""
 xv vdd vss vcap ifold isink ixv katro_vtoi_wired
 vix ixv ix 0
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
-xr vdd vss ichg idis up upb held katro_ramp_wired
-vheld held vss {{({vdd:g})/2}}
 xlinks vdd vss vcap ix up upb katro_links
 cclk clk vss 20f
 {drive}
@@ -398,16 +404,21 @@ LOOP_STOP = 14e-6
 LOOP_SETTLE = 8e-6
 
 
-def loop_drive(c, charge, discharge, vdd, start):
-    """vcap from an ideal ramp: the currents of the ramp bench on its capacitance, steered by up.
+def loop_drive(charge, discharge, start):
+    """vcap from the ramp itself, on ideal sources of the ramp bench's currents.
 
-    The integrator sits on a node of its own and vcap follows it through a voltage
-    source, so that the V-to-I's gate and the links do not load it.
+    The ramp replaces the held ramp as the load of up and upb, so its switches
+    reverse vcap as in the core, and vcap keeps its coupling to the V-to-I's gate.
+    The DAC's own ramp outputs are parked.
     """
-    return f"""bramp vss integral i = {{{charge:.6g}*v(up)/{vdd:g} - {discharge:.6g}*(1 - v(up)/{vdd:g})}}
-cintegral integral vss {c:.6g}
-evcap vcap vss integral vss 1
-.ic v(integral)={start:.6g}"""
+    return f"""xrl vdd vss chg dis up upb vcap katro_ramp_wired
+ichgsrc vdd chg {charge:.6g}
+idissrc dis vss {discharge:.6g}
+cchg chg vss 50f
+cdis dis vss 50f
+vichgpark ichg vss 0
+vidispark vdd idis 0
+.ic v(vcap)={start:.6g}"""
 
 
 def loop_timing(folder, vdd, stop, static):
@@ -443,14 +454,18 @@ def loop_timing(folder, vdd, stop, static):
 
 # the model itself
 
+MODEL_STOP = 40e-6
+MODEL_WINDOW = 20e-6
+
+
 def model_deck(vdd, temp, card, osdi, codes):
     sweep = "\n".join(
         "\n".join(f"alter vt{bit} dc = {vdd * value:g}" for bit, value in enumerate(macro.trim_bits(code)))
         + f"""
-tran 1n {macro.STOP_US:g}u 0 2n
-meas tran first when v(clk)={vdd / 2:g} rise=1 td={macro.window_start():g}
-meas tran last when v(clk)={vdd / 2:g} rise=6 td={macro.window_start():g}
-let f = 5/(last - first)
+tran 0.5n {MODEL_STOP:g} 0 0.5n
+meas tran first when v(clk)={vdd / 2:g} rise=1 td={MODEL_WINDOW:g}
+meas tran last when v(clk)={vdd / 2:g} rise=5 td={MODEL_WINDOW:g}
+let f = 4/(last - first)
 echo "f_code{code} = $&f"
 destroy all""" for code in codes)
     trim = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6))
@@ -474,6 +489,7 @@ pre_osdi {osdi}
 def compile_model(folder):
     import subprocess
 
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "katro.osdi"
     result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
@@ -542,7 +558,8 @@ def measure(folder, vdd, temp, header, netlist):
         macro.simulate(text, folder / "thresholds", "thresholds")
         return coarse_thresholds(folder / "thresholds", vdd, turn, coarse_stop)
 
-    f_transistor, figures["dac"], (vcap, ix, vsrc), (ilow, ihigh) = side_by_side(transistors, dac, transfer, thresholds)
+    f_transistor, figures["dac"], (vcap, ix, vsrc), (ilow, ihigh) = side_by_side(
+        transistors, dac, transfer, thresholds)
     vcap_low, _ = at_current(vcap, ix, vsrc, ihigh)
     vcap_high, _ = at_current(vcap, ix, vsrc, ilow)
 
@@ -551,12 +568,13 @@ def measure(folder, vdd, temp, header, netlist):
 
     points, passes, static_stop = static_source(vcap_low, vcap_high)
     ramp = figures["ramp"]
-    c = (ramp["ichg"] / ramp["slope_up"] + ramp["idis"] / ramp["slope_down"]) / 2
     # the loop starts below the window, where the trigger has one state only
-    drive = loop_drive(c, ramp["ichg"], ramp["idis"], vdd, vcap_low - 0.05)
+    drive = loop_drive(ramp["ichg"], ramp["idis"], vcap_low - 0.05)
 
     def static_run():
-        source = f"vcap vcap vss pwl({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})"
+        # the ramp loads up and upb with its vcap on the driven node, whose source takes its current
+        source = (f"vcap vcap vss pwl({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})\n"
+                  "xr vdd vss ichg idis up upb vcap katro_ramp_wired")
         text = chain_deck(vdd, temp, header, netlist, "static thresholds", source, static_stop)
         macro.simulate(text, folder / "static", "static")
         return static_thresholds(folder / "static", vdd, static_stop, passes)

@@ -78,11 +78,11 @@ def parts_deck(vdd, temp, osdi, parts):
         pins = " ".join(f"trim{index}_{bit}" for bit in range(6))
         lines.append(f"n{index} vdd vss {pins} clk{index} katro_part{index}")
         lines.append(f"cload{index} clk{index} vss {macro.LOAD_FF:g}f")
-        measures.append(f"""meas tran first{index} when v(clk{index})={vdd / 2:g} rise=1 td={macro.window_start():g}
-meas tran last{index} when v(clk{index})={vdd / 2:g} rise=6 td={macro.window_start():g}
-let period{index} = (last{index} - first{index})/5
+        measures.append(f"""meas tran first{index} when v(clk{index})={vdd / 2:g} rise=1 td={model.MODEL_WINDOW:g}
+meas tran last{index} when v(clk{index})={vdd / 2:g} rise=5 td={model.MODEL_WINDOW:g}
+let period{index} = (last{index} - first{index})/4
 echo "period{index} = $&period{index}\"""")
-    lines += [".control", f"pre_osdi {{osdi}}", f"tran 1n {macro.STOP_US:g}u 0 2n", *measures, ".endc", ".end"]
+    lines += [".control", "pre_osdi {osdi}", f"tran 0.5n {model.MODEL_STOP:g} 0 0.5n", *measures, ".endc", ".end"]
     return "\n".join(lines).replace("{osdi}", str(osdi)) + "\n"
 
 
@@ -296,8 +296,8 @@ The model bench (``signoff sim {CONFIG} model --corner CORNER --samples 0 --at v
 Frequency against code
 ----------------------
 
-Frequency in MHz at 1.8 V and 27 C, over the measurement window of the macro benches
-(10 to 20 us after the supply ramp).
+Frequency in MHz at 1.8 V and 27 C, the mean of four periods from 20 us after the start
+of the supply ramp.
 
 {table(["Code", *(f"{corner} (MHz)" for corner in CORNERS)], code_rows)}
 

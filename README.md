@@ -59,6 +59,22 @@ The core is drawn in Magic by one Tcl script, layout/katro_core.tcl, which place
 | clamp row | dummy, xnfr, xndr, xnfa, xnda, xnfb, xndb, dummy |
 | pairs | xnpa, xnpv and the dummy xnpd, xpc and xpd, xnc and xnd, side by side |
 
+### Model
+
+model/katro.va is the macro's Verilog-A view for OpenVAF, with the ports of katro. It follows the period's equations and uses no event. vcap integrates ±I_chg(code) on C, xn is an exponential law, I_xn = 1 uA·exp((V_eff − V_src − V_0)/(n·Ut)), with R and the fixed sink on its source, and ix is I_fold − I_xn. V_eff is vcap less the ramp's slope times the lag of ix at the present edge. The trigger is a state x that relaxes towards tanh((ix − I_th(x))/1 nA) with a time constant of its own for each edge, where the threshold I_th(x) moves from I_low to I_high as x falls, so the state regenerates. The ramp's current and clk follow tanh(5x).
+
+The model bench (`model`, benches/model.py) fits every parameter at the corner from block benches of the schematics with the extracted loads, fed by the bias and the DAC at code 32:
+
+| Block bench | Parameters |
+|---|---|
+| DAC at codes 0, 32 and 63 | the charge and discharge currents' step per code, as a share of the ramp bench's current |
+| ramp, steered by a square wave, with the V-to-I on vcap | C, and I_chg and I_dis at code 32 |
+| V-to-I, vcap swept slowly | I_fold |
+| V-to-I into the trigger, vcap in slow passes through each threshold | I_low and I_high, and vcap and the source voltage at each, which give R, the sink, V_0 and n·Ut |
+| V-to-I into the trigger, with the ramp on ideal sources of its currents | the lag of ix and the trigger's delay at each edge, at the loop's own slopes |
+
+The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 and the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst.
+
 Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
 ## Ports
