@@ -10,6 +10,7 @@ build/model/codes.csv.
 import argparse
 import csv
 import json
+import os
 import re
 import subprocess
 import sys
@@ -30,14 +31,13 @@ CONFIG = "signoff/katro.toml"
 CORNERS = ("tt", "ss", "ff")
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-PARTS = 1000
-BATCH = 100
+PARTS = {"tt": 1000, "ss": 300, "ff": 300}
 SEED = 7
 COUNTER_HZ = 100e6
 COUNTED_PERIODS = 1000
 TOLERANCE = 0.01
 OUTLIER_MADS = 5.0
-WORKERS = 3
+WORKERS = int(os.environ.get("KATRO_WORKERS", "3"))
 
 FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
 
@@ -64,43 +64,26 @@ def run_model_bench(out, corner):
     return fitted(out, corner)
 
 
-# many model parts in one run
-
-def parts_deck(vdd, temp, osdi, parts):
-    """One transient of many independent model parts; parts are (parameters, code) pairs."""
-    lines = [f"katro model parts, {len(parts)} of them", f".temp {temp:g}",
-             f"vsupply vdd 0 pwl 0 0 {macro.RAMP_US:g}u {vdd:g}", "vground vss 0 0"]
-    measures = []
-    for index, (parameters, code) in enumerate(parts):
-        lines.append(fit.model_card(f"katro_part{index}", parameters))
-        for bit, value in enumerate(macro.trim_bits(code)):
-            lines.append(f"vt{index}_{bit} trim{index}_{bit} 0 {vdd * value:g}")
-        pins = " ".join(f"trim{index}_{bit}" for bit in range(6))
-        lines.append(f"n{index} vdd vss {pins} clk{index} katro_part{index}")
-        lines.append(f"cload{index} clk{index} vss {macro.LOAD_FF:g}f")
-        measures.append(f"""meas tran first{index} when v(clk{index})={vdd / 2:g} rise=1 td={model.MODEL_WINDOW:g}
-meas tran last{index} when v(clk{index})={vdd / 2:g} rise=5 td={model.MODEL_WINDOW:g}
-let period{index} = (last{index} - first{index})/4
-echo "period{index} = $&period{index}\"""")
-    lines += [".control", "pre_osdi {osdi}", f"tran 0.5n {model.MODEL_STOP:g} 0 0.5n", *measures, ".endc", ".end"]
-    return "\n".join(lines).replace("{osdi}", str(osdi)) + "\n"
-
+# model parts, one ngspice run each
 
 def periods(folder, vdd, temp, osdi, parts):
-    """Periods of every part at its code, in batches run side by side."""
-    batches = [parts[start:start + BATCH] for start in range(0, len(parts), BATCH)]
+    """Period of every part at its code; parts are (parameters, code) pairs, run side by side.
 
-    def batch_run(numbered):
-        number, batch = numbered
-        log = macro.simulate(parts_deck(vdd, temp, osdi, batch), folder / f"batch{number}", "parts")
-        found = {int(index): float(value) for index, value in re.findall(r"^period(\d+) = (\S+)", log, re.MULTILINE)}
-        if sorted(found) != list(range(len(batch))):
-            raise RecordError(f"{folder}/batch{number}: {len(batch) - len(found)} parts gave no period")
-        return [found[index] for index in range(len(batch))]
+    Each run holds one part, since parts that switch at their own times would force
+    one shared run onto the shortest time step of them all.
+    """
+    def one(numbered):
+        index, (parameters, code) = numbered
+        card = fit.model_card(model.MODEL_NAME, parameters)
+        run_folder = folder / f"part{index}"
+        log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,)), run_folder, "model")
+        found = model.figures_of(log)
+        if f"f_code{code}" not in found:
+            raise RecordError(f"{run_folder}: the model gave no frequency")
+        return 1 / found[f"f_code{code}"]
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(batch_run, enumerate(batches)))
-    return [value for batch in results for value in batch]
+        return list(pool.map(one, enumerate(parts)))
 
 
 # frequency against code
@@ -149,23 +132,22 @@ def read_samples(folder, corner="ss"):
     return samples
 
 
-def population(parameters, spreads, count=PARTS, seed=SEED):
-    """Model parts whose ramp part and delay part spread as the mismatch samples' A and B do."""
+def population(parameters, spreads, count, seed=SEED):
+    """Model parts whose ramp part and delay part spread as the mismatch samples' A and B do.
+
+    A moves with C. B moves by the same shift of both edges' lag, which adds to the
+    period as B does and can take either sign.
+    """
     generator = np.random.default_rng(seed)
     covariance = [[1.0, spreads["correlation"]], [spreads["correlation"], 1.0]]
     draws = generator.multivariate_normal([0.0, 0.0], covariance, size=count)
-    factor = fit.delay_factor(parameters["sharpness"])
-    delay = 2 * factor * (parameters["tau_top"] + parameters["tau_bottom"])
     parts = []
     for a_draw, b_draw in draws:
         part = dict(parameters)
         part["c"] = parameters["c"] * (1 + spreads["a_rel"] * a_draw)
-        # b moves through the trigger's two time constants alike
-        scale = 1 + spreads["b_abs"] * b_draw / delay
-        if scale <= 0:
-            raise RecordError("a drawn part has a negative delay")
-        part["tau_top"] = parameters["tau_top"] * scale
-        part["tau_bottom"] = parameters["tau_bottom"] * scale
+        shift = spreads["b_abs"] * b_draw / 4
+        part["lag_top"] = parameters["lag_top"] + shift
+        part["lag_bottom"] = parameters["lag_bottom"] + shift
         parts.append(part)
     return parts
 
@@ -212,7 +194,7 @@ def main(argv):
     parser.add_argument("--samples-run", default="make signoff in this working tree",
                         help="the run that made the samples, for the record")
     parser.add_argument("--out", default="build/model_records")
-    parser.add_argument("--parts", type=int, default=PARTS)
+    parser.add_argument("--parts", type=int, help="parts at every corner, in place of 1000 at tt and 300 at ss and ff")
     arguments = parser.parse_args(argv)
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -226,7 +208,7 @@ def main(argv):
     sweeps, trims = {}, {}
     for corner in CORNERS:
         sweeps[corner] = code_sweep(out / f"codes_{corner}", osdi, fitted_parameters[corner])
-        parts = population(fitted_parameters[corner], spreads, arguments.parts)
+        parts = population(fitted_parameters[corner], spreads, arguments.parts or PARTS[corner])
         codes, truth = trim_population(out / f"population_{corner}", osdi, parts)
         trims[corner] = [(code, 1 / truth[index][code]) for index, code in enumerate(codes)]
 
@@ -304,9 +286,9 @@ of the supply ramp.
 Production trim over a population
 ---------------------------------
 
-{arguments.parts} model parts at each corner were trimmed by katro_trim.procedure, with fixed seeds
-({SEED} for the parts, {SEED + 1} for the counter's phase). Each part's capacitance and trigger delay
-are drawn so that the trim law's A and B spread as in the osc bench's {spreads["kept"]} mismatch
+{", ".join(f"{len(trims[corner])} at {corner}" for corner in CORNERS)} model parts were trimmed by katro_trim.procedure, with fixed seeds
+({SEED} for the parts, {SEED + 1} for the counter's phase). Each part's capacitance and the lag of both
+edges are drawn so that the trim law's A and B spread as in the osc bench's {spreads["kept"]} mismatch
 samples at ss, 1.4 V and 0 C (from {arguments.samples_run}): A by {spreads["a_rel"] * 100:.2f}% (one
 sigma), B by {spreads["b_abs"] * 1e9:.2f} ns, with a correlation of {spreads["correlation"]:+.2f}.
 The same spreads are applied at every corner. Samples left out as more than
