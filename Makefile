@@ -48,8 +48,9 @@ mismatch-ff:
 # code and the trim over 1000 model parts a corner, into doc/model_records.rst. the
 # spreads come from the osc bench's mismatch samples of a whole signoff run.
 MISMATCH_SAMPLES ?= build/signoff/katro/spec/osc
+MISMATCH_RUN ?= make signoff in this working tree
 model-records: layout model
-	$(PYTHON) benches/model_records.py --samples $(MISMATCH_SAMPLES)
+	$(PYTHON) benches/model_records.py --samples $(MISMATCH_SAMPLES) --samples-run "$(MISMATCH_RUN)"
 
 # the split bench has no row, so only signoff sim runs it
 split:

@@ -421,12 +421,24 @@ vidispark vdd idis 0
 .ic v(vcap)={start:.6g}"""
 
 
+# the trigger's own delay where ix reaches its threshold only as the trigger switches
+TD_FLOOR = 1e-9
+
+
+def nearest(crossings, moment):
+    if crossings.size == 0:
+        return None
+    return float(crossings[np.argmin(np.abs(crossings - moment))])
+
+
 def loop_timing(folder, vdd, stop, static):
     """Lag and delay of each edge, averaged over the loop's last cycles.
 
-    The lag runs from vcap's crossing of its static threshold to ix's crossing of its
-    own, and the delay from there to up at half the supply. The lead of the source's
-    capacitance can make a lag negative.
+    The edge's whole delay runs from vcap's crossing of its static threshold to up at
+    half the supply. Of it, the lag runs to ix's crossing of its own threshold and the
+    trigger's delay from there. Where ix crosses its threshold only as the trigger
+    switches, or after, as it can at ff, the trigger's delay is held at TD_FLOOR and
+    the rest counts as lag, since only their sum sets the period.
     """
     data, switches = chain_data(folder, vdd, stop)
     time, vcap, ix = data["time"], data["v(vcap)"], data["i(vix)"]
@@ -435,20 +447,19 @@ def loop_timing(folder, vdd, stop, static):
                                            ("bottom", "rise", static["vcap_low"], static["ihigh"])):
         lags, delays = [], []
         for switch in switches[edge][switches[edge] > LOOP_SETTLE]:
-            # the last crossings of vcap and ix before this switch, within half a period
-            window = (time > switch - 0.4e-6) & (time <= switch)
-            vcap_crossings = period.crossings(time[window], vcap[window], threshold, "rise" if edge == "top" else "fall")
-            ix_crossings = period.crossings(time[window], ix[window], current, kind)
-            if vcap_crossings.size == 0 or ix_crossings.size == 0:
-                raise ModelError(f"no crossing of the {edge} threshold before the switch at {switch * 1e6:.4g} us")
-            lags.append(ix_crossings[-1] - vcap_crossings[-1])
-            delays.append(switch - ix_crossings[-1])
+            window = (time > switch - 0.3e-6) & (time < switch + 0.1e-6)
+            vcap_crossing = nearest(period.crossings(time[window], vcap[window], threshold,
+                                                     "rise" if edge == "top" else "fall"), switch)
+            ix_crossing = nearest(period.crossings(time[window], ix[window], current, kind), switch)
+            if vcap_crossing is None or ix_crossing is None:
+                raise ModelError(f"no crossing of the {edge} threshold near the switch at {switch * 1e6:.4g} us")
+            delay = max(switch - ix_crossing, TD_FLOOR)
+            delays.append(delay)
+            lags.append(switch - vcap_crossing - delay)
         if len(delays) < 3:
             raise ModelError(f"the loop switched only {len(delays)} times at its {edge} after settling")
         timing[f"lag_{edge}"] = float(np.mean(lags))
         timing[f"td_{edge}"] = float(np.mean(delays))
-        if not timing[f"td_{edge}"] > 0:
-            raise ModelError(f"the trigger switched before ix reached its {edge} threshold")
     return timing
 
 

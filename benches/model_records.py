@@ -47,9 +47,10 @@ class RecordError(RuntimeError):
 
 
 def fitted(out, corner):
-    path = out / corner / "spec" / "model" / f"{corner}_temp_27_vdd_1.8" / model.PARAMETERS_FILE
-    if not path.is_file():
-        raise RecordError(f"{path}: no fitted parameters, run the model bench first")
+    found = sorted((out / corner / "spec" / "model").glob(f"{corner}*/{model.PARAMETERS_FILE}"))
+    if len(found) != 1:
+        raise RecordError(f"{out / corner}: {len(found)} sets of fitted parameters, not one")
+    path = found[0]
     data = json.loads(path.read_text())
     if abs(data["vdd"] - TRIM_VDD) > 1e-9 or abs(data["temp"] - TRIM_TEMP) > 1e-9:
         raise RecordError(f"{path}: fitted at {data['vdd']} V, {data['temp']} C, not at the trim point")
