@@ -25,10 +25,12 @@ NODE_LEVEL = 0.5
 SWEEP = (0.4, 1.1, 20e-6)
 NETLIST_FOLDER = Path(__file__).resolve().parent.parent / "netlist"
 
-# probes of the macro transient, the comparator node and its clamp centre mark the trips
+# probes of the macro transient
 VCAP = "v(xkatro.xcore.vcap)"
 COMPARATOR = "v(xkatro.xcore.ix)"
+UP = "v(xkatro.xcore.up)"
 CLAMP_CENTRE = "v(xkatro.xcore.xschmitt.vr)"
+SECOND_STAGE = "v(xkatro.xcore.xschmitt.c)"
 
 
 class NoiseError(RuntimeError):
@@ -154,22 +156,35 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
     return rms(frequency, output, upper=1 / (2 * loop_delay)) / gain
 
 
-def clamp_centre_probe(netlist):
-    """The clamp centre's name in the netlist: the extraction flattens xschmitt.vr to xschmitt_vr."""
-    return CLAMP_CENTRE if defines(netlist, "katro_schmitt") else CLAMP_CENTRE.replace("xschmitt.vr", "xschmitt_vr")
+def schmitt_probe(netlist, probe):
+    """A Schmitt trigger net's name in the netlist: the extraction flattens xschmitt.vr to xschmitt_vr."""
+    return probe if defines(netlist, "katro_schmitt") else probe.replace("xschmitt.", "xschmitt_")
 
 
 def transient(folder, vdd, temp, header, netlist):
-    """The macro at code 32 with vcap and the comparator node, over its measurement window."""
-    centre = clamp_centre_probe(netlist)
-    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, centre))
-    data[CLAMP_CENTRE] = data.pop(centre)
+    """The macro at code 32 with vcap, up and the trigger's nets, over its measurement window."""
+    inner = {schmitt_probe(netlist, probe): probe for probe in (CLAMP_CENTRE, SECOND_STAGE)}
+    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, UP, *inner))
+    data = {inner.get(name, name): values for name, values in data.items()}
     window = data["time"] >= macro.window_start()
     return {name: values[window] for name, values in data.items()}
 
 
 def period_split(data):
-    return split.split(data["time"], data[VCAP], data[COMPARATOR] - data[CLAMP_CENTRE], start=data["time"][0])
+    """The split with a trip where the comparator node passes the level at which the trigger decides.
+
+    The trigger trips some 30 to 45 mV above the clamp centre, so the level is read
+    from the run itself, where the second stage passes mid-swing, and every trip must
+    come before its own edge of up.
+    """
+    missing = [name for name in ("time", VCAP, COMPARATOR, UP, CLAMP_CENTRE, SECOND_STAGE) if name not in data]
+    if missing:
+        raise split.SplitError(f"the macro run has no {', '.join(missing)}")
+    time, (vcap, comparator, centre, stage, up) = split.arrays(
+        data["time"], *(data[name] for name in (VCAP, COMPARATOR, CLAMP_CENTRE, SECOND_STAGE, UP)))
+    node = comparator - centre
+    level = split.trip_level(time, node, stage)
+    return split.split(time, vcap, node - level, start=time[0], switch=up)
 
 
 def vcap_slope(data, vdd):

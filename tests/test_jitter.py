@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import jitter
+from benches import jitter, split
 
 
 def test_white_noise_over_its_band():
@@ -51,3 +51,57 @@ def test_bandwidth_below_the_spectrum_fails():
 def test_negative_period_fails():
     with pytest.raises(jitter.NoiseError):
         jitter.period_jitter([1e-9, 1e-9], -1e-6)
+
+
+# the split's probes of the macro transient
+
+def macro_run():
+    from test_split import trigger
+
+    time, vcap, node, stage, up, _ = trigger()
+    centre = np.full_like(time, 0.54)
+    return {"time": time, jitter.VCAP: vcap, jitter.COMPARATOR: node + centre, jitter.CLAMP_CENTRE: centre,
+            jitter.SECOND_STAGE: stage, jitter.UP: 1.8 * up}
+
+
+def test_period_split_of_a_macro_run():
+    from test_split import DELAY_BOTTOM, DELAY_TOP
+
+    terms = jitter.period_split(macro_run())
+    assert terms.delay_top == pytest.approx(DELAY_TOP, abs=1e-9)
+    assert terms.delay_bottom == pytest.approx(DELAY_BOTTOM, abs=1e-9)
+    assert terms.loop_delay == pytest.approx((DELAY_TOP + DELAY_BOTTOM) / 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("probe", [jitter.SECOND_STAGE, jitter.UP, jitter.CLAMP_CENTRE])
+def test_period_split_without_a_probe_fails(probe):
+    data = macro_run()
+    del data[probe]
+    with pytest.raises(split.SplitError, match="no"):
+        jitter.period_split(data)
+
+
+@pytest.mark.parametrize("damage", ["flat stage", "flat up", "short", "nan"])
+def test_period_split_with_a_garbled_probe_fails(damage):
+    data = macro_run()
+    if damage == "flat stage":
+        data[jitter.SECOND_STAGE] = np.full_like(data["time"], 0.9)
+    elif damage == "flat up":
+        data[jitter.UP] = np.zeros_like(data["time"])
+    elif damage == "short":
+        data[jitter.SECOND_STAGE] = data[jitter.SECOND_STAGE][:-10]
+    else:
+        data[jitter.UP] = data[jitter.UP].copy()
+        data[jitter.UP][300] = np.nan
+    with pytest.raises(split.SplitError):
+        jitter.period_split(data)
+
+
+def test_probes_take_the_flat_names_of_an_extracted_core(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt katro_schmitt vdd vss ix\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt katro_core vdd vss\n.ends\n")
+    assert jitter.schmitt_probe(schematic, jitter.SECOND_STAGE) == "v(xkatro.xcore.xschmitt.c)"
+    assert jitter.schmitt_probe(extracted, jitter.SECOND_STAGE) == "v(xkatro.xcore.xschmitt_c)"
+    assert jitter.schmitt_probe(extracted, jitter.CLAMP_CENTRE) == "v(xkatro.xcore.xschmitt_vr)"
