@@ -90,7 +90,7 @@ Every figure below comes from the whole `signoff run signoff/katro.toml` that .c
 | Power at codes 0, 32 and 63, tt | at most 30 uW | 17.9 to 20.9 uW | met |
 | Bias start-up with the DAC as load | at most 5 us | 3.07 to 4.46 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
-| Period jitter, estimated from .noise | stretch, 0.1% | 0.41 to 0.43% rms | missed (stretch) |
+| Period jitter, estimated from .noise | stretch, 0.1% | 0.49 to 0.53% rms, from `signoff sim signoff/katro.toml jitter --corner tt --samples 0` and the same at ss and ff (22:22 to 22:29 UTC, extracted core) once the split's lower trip was mended (doc/notes/split-lower-trip.rst). The CI run read 0.41 to 0.43% with the old trip | missed (stretch) |
 | Model against transistors | at most 2% | no model yet | open |
 | Core area | reported | 10,810 um² | reported |
 
