@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout model test pytest signoff sensitivity crossings mismatch-ff split model-records plots plots-transistor clean
+.PHONY: osc layout wires wires-check model test pytest signoff sensitivity crossings mismatch-ff split model-records plots plots-transistor clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -14,12 +14,23 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/katro_core.tcl </dev/null
 	test -f build/layout/katro_core.mag
 
+# the core's wire loads from its extraction: wires rewrites the committed file after a
+# layout change, wires-check writes the copy that signoff compares with it
+wires: layout
+	signoff extract signoff/katro_core.toml katro_core
+	$(PYTHON) netlist/gen_katro_core_wires.py build/extracted/katro_core.spice netlist/katro_core_wires.spice
+
+wires-check: layout
+	signoff extract signoff/katro_core.toml katro_core
+	mkdir -p build/wires
+	$(PYTHON) netlist/gen_katro_core_wires.py build/extracted/katro_core.spice build/wires/katro_core_wires.spice
+
 # the model bench compiles its own copy; this one fails early on a broken model
 model:
 	mkdir -p build/model
 	openvaf model/katro.va -o build/model/katro.osdi
 
-test: model pytest layout signoff
+test: model pytest layout wires-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -90,7 +90,7 @@ Plan review
      - minor
      - The estimate counts every device that carries threshold current.
      - jitter
-     - estimated, 0.41 to 0.43% rms against the stretch goal of 0.1%
+     - estimated, 0.49 to 0.53% rms against the stretch goal of 0.1%
    * - R9
      - The pfet source-gate voltages of the plan disagreed with the measured ones.
      - minor
@@ -197,7 +197,10 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        capacitance through the wire-load file, and the model will carry the V-to-I's
        lag and t_d at each corner's own slope.
      - model_agreement
-     - open: the wire-load file carries the extracted capacitance, the model is not built yet, listed
+     - met in the model bench runs of 22:11 to 22:15: 0.97% at tt, 0.80% at ss, 0.42%
+       at ff. The wire loads now come from the extraction with their couplings, the
+       fingered devices carry their drawn junction areas, and the lag and t_d are
+       timed in the loop (the note Model against the extracted core)
    * - T4
      - The drift row counts the trim residual, which changes whenever extraction
        moves the frequency. The same physical drop of 3.83% reads 3.38% or 4.31%

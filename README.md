@@ -141,6 +141,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make osc` | the main job: the osc bench of the whole macro at tt |
 | `make layout` | draws the core into build/layout/ |
+| `make model` | compiles model/katro.va with OpenVAF into build/model/katro.osdi |
 | `make test` | the tests: pytest, the layout, then `signoff run` whole on signoff/katro.toml and signoff/katro_core.toml, then signoff/pending |
 | `make sensitivity` | outside CI: the threshold sensitivity of the mid-code period to every matched device at ss, ranked (doc/notes/mismatch-sensitivity.rst) |
 | `make split` | the period of the whole macro split into its terms at ss, at 1.4 and 1.8 V |
@@ -148,6 +149,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
 | `make plots` | the datasheet's plots into doc/plots/, simulated through signoff at tt (benches/plots.toml), with the frequency against code from the model's build/model/codes.csv, and fails while that file is missing |
 | `make plots-transistor` | the same plots without the model's |
+| `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
 The last six are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
@@ -189,10 +191,11 @@ The counter must count over many periods. Over one period a reading comes in who
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit a block, the core and the top that join them, and the core's wire loads |
+| netlist/ | one hand-written SPICE subcircuit a block, the core and the top that join them, the DAC's generator, and the core's wire loads with their generator |
 | layout/ | the Magic script that draws the core |
 | benches/ | ngspice decks of the specification's benches and the block benches, the command benches and post scripts that drive them, and the configuration and scripts of the records in doc/ |
 | katro_trim/ | what a tester runs: the production trim procedure and its command-line step for a tester's script, its law, the period measurement and the waveform reader |
+| model/ | the Verilog-A model and its fit to the block benches' figures |
 | tests/ | pytest tests, with their own input files in tests/cases/ |
 | signoff/ | the configuration, the locked corners and rows, and the pending list |
 | doc/ | the datasheet and its plots, the design review, the notes on design failures, and the records of the crossings and of mismatch at ff |
