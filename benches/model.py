@@ -17,6 +17,7 @@ from katro_trim import law, period, procedure, waveform
 from model import fit
 
 from . import macro
+from .jitter import defines
 
 CODE = law.MID_CODE
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,10 +50,6 @@ def figures_of(log):
         except ValueError:
             raise ModelError(f"ngspice printed {name} = {value!r}, not a number") from None
     return found
-
-
-def defines(netlist, subcircuit):
-    return f".subckt {subcircuit} " in Path(netlist).read_text().lower()
 
 
 def block_includes(netlist):

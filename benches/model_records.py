@@ -11,7 +11,6 @@ import argparse
 import csv
 import json
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -38,8 +37,6 @@ COUNTED_PERIODS = 1000
 TOLERANCE = 0.01
 OUTLIER_MADS = 5.0
 WORKERS = int(os.environ.get("KATRO_WORKERS", "3"))
-
-FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
 
 
 class RecordError(RuntimeError):
@@ -123,10 +120,10 @@ def read_samples(folder, corner="ss"):
     samples = {}
     for post in sorted(Path(folder).glob(f"{corner}_sample_*/post.log")):
         index = int(post.parent.name.rsplit("_", 1)[1])
-        found = {name: value for name, value in FIGURE.findall(post.read_text())}
+        found = model.figures_of(post.read_text())
         try:
-            samples[index] = {"f_mhz": float(found["f_mhz"]), "f_code63_mhz": float(found["f_code63_mhz"])}
-        except (KeyError, ValueError):
+            samples[index] = {"f_mhz": found["f_mhz"], "f_code63_mhz": found["f_code63_mhz"]}
+        except KeyError:
             raise RecordError(f"{post}: no f_mhz and f_code63_mhz") from None
     if not samples:
         raise RecordError(f"{folder}: no mismatch samples at {corner}")
