@@ -462,8 +462,8 @@ def loop_timing(folder, vdd, stop, static):
 
 # the model itself
 
-MODEL_STOP = 40e-6
-MODEL_WINDOW = 20e-6
+MODEL_STOP = 24e-6
+MODEL_WINDOW = 12e-6
 
 
 def model_deck(vdd, temp, card, osdi, codes):

@@ -6,7 +6,7 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
     input trim0, trim1, trim2, trim3, trim4, trim5;
     output clk;
     electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk;
-    electrical vcap, src, state;
+    electrical vcap, src, state, shift;
 
     // ramp
     parameter real c = 1.25e-12 from (0:inf);
@@ -24,6 +24,7 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
     parameter real ifold = 1.86e-6 from (0:inf);
     parameter real lag_top = 0;
     parameter real lag_bottom = 0;
+    parameter real tshift = 1e-9 from (0:inf);
 
     // trigger
     parameter real ilow = 0.33e-6 from (0:inf);
@@ -65,9 +66,13 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
 
         // v-to-i: xn in weak inversion with r and the sink on its source. ix lags
         // vcap by lag_top on the way up and lag_bottom on the way down, which is
-        // taken as vcap less the lag times the ramp's slope.
+        // taken as vcap less the lag times the ramp's slope. The shift follows
+        // through a 1 ns pole, since taken at once it would close a loop with no
+        // delay through the trigger's state, which stalls the solver for lags of
+        // 30 ns and more.
         lag = (lag_top + lag_bottom) / 2 + steer * (lag_top - lag_bottom) / 2;
-        veff = V(vcap, vss) - lag * iramp / c;
+        I(shift, vss) <+ tshift * ddt(V(shift, vss)) + V(shift, vss) - lag * iramp / c;
+        veff = V(vcap, vss) - V(shift, vss);
         ixn = iref * limexp((veff - V(src, vss) - v0) / nut);
         I(src, vss) <+ V(src, vss) / r + on * isink - ixn;
         ix = on * ifold - ixn;
