@@ -477,8 +477,11 @@ let f = 4/(last - first)
 echo "f_code{code} = $&f"
 destroy all""" for code in codes)
     trim = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6))
+    # gear integration, since the trapezoidal rule stalls on the trigger's state for
+    # some parts with lags of 30 ns and more
     return f"""katro model bench, the verilog-a model
 {card}
+.option method=gear
 .temp {temp:g}
 vsupply vdd 0 pwl 0 0 {macro.RAMP_US:g}u {vdd:g}
 vground vss 0 0
