@@ -466,11 +466,11 @@ MODEL_STOP = 24e-6
 MODEL_WINDOW = 12e-6
 
 
-def model_deck(vdd, temp, card, osdi, codes):
+def model_deck(vdd, temp, card, osdi, codes, step=0.5e-9):
     sweep = "\n".join(
         "\n".join(f"alter vt{bit} dc = {vdd * value:g}" for bit, value in enumerate(macro.trim_bits(code)))
         + f"""
-tran 0.5n {MODEL_STOP:g} 0 0.5n
+tran {step:g} {MODEL_STOP:g} 0 {step:g}
 meas tran first when v(clk)={vdd / 2:g} rise=1 td={MODEL_WINDOW:g}
 meas tran last when v(clk)={vdd / 2:g} rise=5 td={MODEL_WINDOW:g}
 let f = 4/(last - first)

@@ -64,6 +64,10 @@ def run_model_bench(out, corner):
 
 # model parts, one ngspice run each
 
+RETRY_STEP = 0.1e-9
+retried = []
+
+
 def periods(folder, vdd, temp, osdi, parts):
     """Period of every part at its code; parts are (parameters, code) pairs, run side by side.
 
@@ -74,7 +78,13 @@ def periods(folder, vdd, temp, osdi, parts):
         index, (parameters, code) = numbered
         card = fit.model_card(model.MODEL_NAME, parameters)
         run_folder = folder / f"part{index}"
-        log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,)), run_folder, "model")
+        try:
+            log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,)), run_folder, "model")
+        except macro.SimulationError:
+            # a few parts with lags of 30 ns and more stall the solver at 0.5 ns steps
+            retried.append(index)
+            log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,), RETRY_STEP),
+                                 run_folder, "model_fine")
         found = model.figures_of(log)
         if f"f_code{code}" not in found:
             raise RecordError(f"{run_folder}: the model gave no frequency")
@@ -291,6 +301,7 @@ samples at ss, 1.4 V and 0 C (from {arguments.samples_run}): A by {spreads["a_re
 sigma), B by {spreads["b_abs"] * 1e9:.2f} ns, with a correlation of {spreads["correlation"]:+.2f}.
 The same spreads are applied at every corner. Samples left out as more than
 {OUTLIER_MADS:g} median absolute deviations from the median frequency: {outliers or "none"}.
+{len(retried)} of the model runs stalled at steps of 0.5 ns and were run again at 0.1 ns.
 Every period is read as a tester does, by counting a {COUNTER_HZ / 1e6:g} MHz reference
 over {COUNTED_PERIODS} periods, to plus or minus one count. A part is within when the
 model's own frequency at its final code lies within 1.000 MHz plus or minus 1%.
