@@ -90,7 +90,7 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 01acc04, from 18:12 to 18:53 on 2026-12-25 (a second run on commit 2bf350b, 18:54 to 19:21, gave the same figures), with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 92b2388, from 23:10 to 23:49 on 2026-12-25, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -106,31 +106,33 @@ Every figure below comes from the whole `signoff run signoff/katro.toml` that .c
 | Power at codes 0, 32 and 63, tt | at most 30 uW | 17.9 to 20.9 uW | met |
 | Bias start-up with the DAC as load | at most 5 us | 3.07 to 4.46 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
-| Period jitter, estimated from .noise | stretch, 0.1% | 0.49 to 0.53% rms, from `signoff sim signoff/katro.toml jitter --corner tt --samples 0` and the same at ss and ff (22:22 to 22:29 UTC, extracted core) once the split's lower trip was mended (doc/notes/split-lower-trip.rst). The CI run read 0.41 to 0.43% with the old trip | missed (stretch) |
-| Model against transistors | at most 2% | no model yet | open |
+| Period jitter, estimated from .noise | stretch, 0.1% | 0.49 to 0.53% rms, with the split's trips at the trigger's own level (doc/notes/split-lower-trip.rst) | missed (stretch) |
+| Model against transistors at code 32 | at most 2% | 1.05% (tt), 0.93% (ss), 0.43% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
 | Core area | reported | 10,810 um² | reported |
 
 The project's own rows in the same run:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Schmitt trigger delay per edge, nine drift points (block bench with the extracted wire loads) | at most 25 ns | 24.0 to 34.1 ns | open |
+| Schmitt trigger delay per edge, nine drift points (block bench with the extracted wire loads) | at most 25 ns | 24.8 to 37.4 ns | open |
+| Code at which the model reaches 1.000 MHz at the corner's supply and temperature | 0 to 63 | 25.3 (tt), 51.0 (ss), 6.8 (ff) | met |
 | Largest DAC step | at most 2% | 1.55% | met |
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-The three planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup, I_o typed as 48 units in the DAC fails trim_every_corner, and R's segments drawn 9.8 um long in the layout script fail trim_every_corner on the extracted core. The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.61% at tt, 3.83% at ss and 3.50% at ff.
+The three planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup, I_o typed as 48 units in the DAC fails model_trim_code, the code at which the model reaches 1.000 MHz, at ff, and R's segments drawn 9.8 um long in the layout script fail trim_every_corner on the extracted core. The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.61% at tt, 3.83% at ss and 3.50% at ff.
 
 ### Drawn core
 
-The whole `signoff run signoff/katro_core.toml` of the same CI run ended in SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, and core_duty, the duty cycle of the drawn core at mid code with the bias and DAC schematics as its sources, reads 49.8 to 50.1% at tt, ss and ff. The core measures 85.1 x 127.1 um (10,810 um²), and its extraction holds 609 fF of wiring capacitance. The wiring capacitance of each net, with its coupling to other nets counted as to ground, is the value of its load in netlist/katro_core_wires.spice. The largest are vcap (78.2 fF, of which about 50 fF lies between the plates of the timing capacitor beside its model), ifold (69.9 fF), fold (54.2 fF) and vf (42.6 fF), from `signoff extract signoff/katro_core.toml katro_core` at 17:30 on the layout as committed.
+The whole `signoff run signoff/katro_core.toml` of the same CI run ended in SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, and core_duty, the duty cycle of the drawn core at mid code with the bias and DAC schematics as its sources, reads 49.8 to 50.1% at tt, ss and ff. The core measures 85.1 x 127.1 um (10,810 um²). netlist/gen_katro_core_wires.py writes the extraction's capacitors into netlist/katro_core_wires.spice for the block benches (`make wires`), each coupling between the two nets that it joins, and signoff compares the committed file with a fresh copy in every run. The largest loads are vcap to ground (62.9 fF, of which about 50 fF lies between the plates of the timing capacitor beside its model), ifold to vdd (38.4 fF) and fold to the fold mirror's gate line (17.1 fF). The note Wire loads counted to ground gives the reasons.
 
 Figures of the schematic against the extraction, at tt and code 32 (osc bench), and the mismatch margin at ff, which no row binds:
 
 | Figure | Run | Result |
 |---|---|---|
 | Frequency at code 32, schematic without wire loads | `signoff sim signoff/katro.toml osc --corner tt --samples 0 --schematic --at code=32`, 18:15 | 1.235 MHz, 49.96%, 18.5 uW |
-| Frequency at code 32, extracted core | the whole clean-clone run above | 1.079 MHz, 49.82% |
+| Frequency at code 32, schematic with the generated wire loads (katro_core_wired) | benches.macro on a copy of the osc deck, 22:01 | 1.069 MHz |
+| Frequency at code 32, extracted core | the whole clean-clone run above (model bench) | 1.079 MHz |
 | Margin at mid code, ff, 30 mismatch samples | `make mismatch-ff`, 17:58 to 18:41, extracted core | 27 of 30 oscillate, margins −12.5 to 14.3 codes (median 8.5); samples 16, 17 and 20 fall into a 10 to 18 MHz mode, listed in signoff/pending |
 
 ## Use
@@ -141,8 +143,9 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make osc` | the main job: the osc bench of the whole macro at tt |
 | `make layout` | draws the core into build/layout/ |
+| `make wires` | extracts the drawn core and rewrites netlist/katro_core_wires.spice; run it after a change of the layout |
 | `make model` | compiles model/katro.va with OpenVAF into build/model/katro.osdi |
-| `make test` | the tests: pytest, the layout, then `signoff run` whole on signoff/katro.toml and signoff/katro_core.toml, then signoff/pending |
+| `make test` | the tests: the model's compilation, pytest, the layout, a fresh copy of the wire loads, then `signoff run` whole on signoff/katro.toml and signoff/katro_core.toml, then signoff/pending |
 | `make sensitivity` | outside CI: the threshold sensitivity of the mid-code period to every matched device at ss, ranked (doc/notes/mismatch-sensitivity.rst) |
 | `make split` | the period of the whole macro split into its terms at ss, at 1.4 and 1.8 V |
 | `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
@@ -151,7 +154,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
-The last six are records and are not run by CI. The whole CI run took 27 minutes on 8 cores on a clean clone of commit 2bf350b (18:54 to 19:21 on 2026-12-25), against the 30 minutes that it aims at, and 41 minutes in the earlier run while other simulations shared the machine. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 39 minutes on 8 cores on the clean clone of commit 92b2388 (23:10 to 23:49 on 2026-12-25), against the 30 minutes that it aims at, while a worker's simulations on three cores shared the machine. The model bench added about 6 minutes at each corner and the I_o count fault reruns it, where it reran the trim bench before; the run on commit 2bf350b without the model took 27 minutes. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Trim on the tester
 
