@@ -435,7 +435,8 @@ def loop_timing(folder, vdd, stop, static):
     half the supply. Of it, the lag runs to ix's crossing of its own threshold and the
     trigger's delay from there. Where ix crosses its threshold only as the trigger
     switches, or after, as it can at ff, the trigger's delay is held at TD_FLOOR and
-    the rest counts as lag, since only their sum sets the period.
+    the rest counts as lag, since only their sum sets the period. ix's crossings after
+    the switch are those of the switching kick and do not count.
     """
     data, switches = chain_data(folder, vdd, stop)
     time, vcap, ix = data["time"], data["v(vcap)"], data["i(vix)"]
@@ -447,10 +448,13 @@ def loop_timing(folder, vdd, stop, static):
             window = (time > switch - 0.3e-6) & (time < switch + 0.1e-6)
             vcap_crossing = nearest(period.crossings(time[window], vcap[window], threshold,
                                                      "rise" if edge == "top" else "fall"), switch)
-            ix_crossing = nearest(period.crossings(time[window], ix[window], current, kind), switch)
-            if vcap_crossing is None or ix_crossing is None:
-                raise ModelError(f"no crossing of the {edge} threshold near the switch at {switch * 1e6:.4g} us")
-            delay = max(switch - ix_crossing, TD_FLOOR)
+            if vcap_crossing is None:
+                raise ModelError(f"vcap does not cross its {edge} threshold near the switch at {switch * 1e6:.4g} us")
+            # the trigger's own switching kicks ix back across its threshold, so only a
+            # crossing before the switch counts
+            before = window & (time <= switch)
+            ix_crossings = period.crossings(time[before], ix[before], current, kind)
+            delay = max(switch - ix_crossings[-1], TD_FLOOR) if ix_crossings.size else TD_FLOOR
             delays.append(delay)
             lags.append(switch - vcap_crossing - delay)
         if len(delays) < 3:
