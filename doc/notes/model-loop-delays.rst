@@ -47,3 +47,17 @@ left out. 6 fF more on the V-to-I's source, through about 430 kOhm, advances ix 
 sixth attempt meets the specification's 2% at every corner. What remains at tt, 1%, is
 about the 0.9% by which the schematic core with the extracted loads runs slow against
 the extraction itself.
+
+Two faults of the model and the bench showed up in the records on the model (make
+model-records). Parts whose lag was drawn to 30 ns and more stalled ngspice's solver
+("timestep too small"), because the shift of vcap by the lag followed the trigger's state
+at once and closed a loop with no delay. The shift now follows through a 1 ns pole, the
+model deck integrates with gear, and the records run a part again at 0.1 ns steps where
+it still stalls (5 of about 4,800 runs in the record of 23:54). Then the record's
+parameter table showed a trigger delay of exactly 1 ns at every corner. The loop bench
+had taken ix's crossing nearest the switch, which is the one that the switching itself
+kicks back across the threshold just after it, so every delay fell to the floor and the
+lag took the whole edge. The period did not change, since only the sum of the two
+counts, but the partition did. The bench now counts only a crossing before the switch,
+and holds the delay at 1 ns only where ix reaches its threshold no earlier than the
+switch, as at the top edge at ff.
