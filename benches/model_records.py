@@ -66,6 +66,7 @@ def run_model_bench(out, corner):
 
 RETRY_STEP = 0.1e-9
 retried = []
+stalled = []
 
 
 def periods(folder, vdd, temp, osdi, parts):
@@ -81,10 +82,14 @@ def periods(folder, vdd, temp, osdi, parts):
         try:
             log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,)), run_folder, "model")
         except macro.SimulationError:
-            # a few parts with lags of 30 ns and more stall the solver at 0.5 ns steps
+            # a few parts stall the solver at 0.5 ns steps
             retried.append(index)
-            log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,), RETRY_STEP),
-                                 run_folder, "model_fine")
+            try:
+                log = macro.simulate(model.model_deck(vdd, temp, card, osdi, (code,), RETRY_STEP),
+                                     run_folder, "model_fine")
+            except macro.SimulationError:
+                stalled.append(str(run_folder))
+                return None
         found = model.figures_of(log)
         if f"f_code{code}" not in found:
             raise RecordError(f"{run_folder}: the model gave no frequency")
@@ -98,7 +103,10 @@ def periods(folder, vdd, temp, osdi, parts):
 
 def code_sweep(folder, osdi, parameters):
     parts = [(parameters, code) for code in range(law.LAST_CODE + 1)]
-    return [1 / value for value in periods(folder, TRIM_VDD, TRIM_TEMP, osdi, parts)]
+    values = periods(folder, TRIM_VDD, TRIM_TEMP, osdi, parts)
+    if None in values:
+        raise RecordError(f"{folder}: the fitted model stalled at code {values.index(None)}")
+    return [1 / value for value in values]
 
 
 # population
@@ -167,6 +175,9 @@ def counted(true_period, generator):
     return counts / COUNTER_HZ / COUNTED_PERIODS
 
 
+FAILED = -1
+
+
 def trim_population(folder, osdi, parts, seed=SEED):
     """The production trim on every part, each round of measurements run as one batch."""
     generator = np.random.default_rng(seed + 1)
@@ -188,6 +199,10 @@ def trim_population(folder, osdi, parts, seed=SEED):
         values = periods(folder / f"round{round_number}", TRIM_VDD, TRIM_TEMP, osdi,
                          [(parts[index], code) for index, code in asks])
         for (index, code), value in zip(asks, values):
+            if value is None:
+                # the model could not be run for this part, which the record lists
+                results[index] = FAILED
+                continue
             truth[index][code] = value
             measured[index][code] = float(counted(value, generator))
     if any(result is None for result in results):
@@ -213,12 +228,13 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         fitted_parameters = dict(zip(CORNERS, pool.map(lambda corner: run_model_bench(out, corner), CORNERS)))
 
-    sweeps, trims = {}, {}
+    sweeps, trims, failed = {}, {}, {}
     for corner in CORNERS:
         sweeps[corner] = code_sweep(out / f"codes_{corner}", osdi, fitted_parameters[corner])
         parts = population(fitted_parameters[corner], spreads, arguments.parts or PARTS[corner])
         codes, truth = trim_population(out / f"population_{corner}", osdi, parts)
-        trims[corner] = [(code, 1 / truth[index][code]) for index, code in enumerate(codes)]
+        trims[corner] = [(code, 1 / truth[index][code]) for index, code in enumerate(codes) if code != FAILED]
+        failed[corner] = sum(1 for code in codes if code == FAILED)
 
     codes_csv = ROOT / "build" / "model" / "codes.csv"
     codes_csv.parent.mkdir(parents=True, exist_ok=True)
@@ -230,7 +246,7 @@ def main(argv):
                 writer.writerow([corner, code, f"{value / 1e6:.6f}"])
 
     finished = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = report(started, finished, arguments, spreads, fitted_parameters, sweeps, trims)
+    text = report(started, finished, arguments, spreads, fitted_parameters, sweeps, trims, failed)
     (ROOT / "doc" / "model_records.rst").write_text(text)
     print(text)
     return 0
@@ -244,7 +260,7 @@ def table(header, rows):
     return "\n".join([*lines, rule])
 
 
-def report(started, finished, arguments, spreads, fitted_parameters, sweeps, trims):
+def report(started, finished, arguments, spreads, fitted_parameters, sweeps, trims, failed):
     outliers = ", ".join(f"{index} ({sample['f_mhz']:.4g} MHz)" for index, sample in sorted(spreads["outliers"].items()))
     parameter_rows = []
     names = (("c", "C (pF)", 1e12), ("ichg_zero", "I_chg at code 0 (uA)", 1e6), ("ichg_code", "I_chg step (nA)", 1e9),
@@ -262,7 +278,7 @@ def report(started, finished, arguments, spreads, fitted_parameters, sweeps, tri
         errors = np.array([(frequency / procedure.TARGET_HZ - 1) * 100 for _, frequency in results])
         codes = np.array([code for code, _ in results])
         within = int(np.sum(np.abs(errors) <= TOLERANCE * 100))
-        trim_rows.append([corner, f"{within} of {len(results)}", f"{codes.min()} to {codes.max()}",
+        trim_rows.append([corner, failed[corner], f"{within} of {len(results)}", f"{codes.min()} to {codes.max()}",
                           int(np.sum((codes == law.FIRST_CODE) | (codes == law.LAST_CODE))),
                           f"{errors[np.argmax(np.abs(errors))]:+.3f}"])
 
@@ -294,19 +310,23 @@ of the supply ramp.
 Production trim over a population
 ---------------------------------
 
-{", ".join(f"{len(trims[corner])} at {corner}" for corner in CORNERS)} model parts were trimmed by katro_trim.procedure, with fixed seeds
+{", ".join(f"{len(trims[corner]) + failed[corner]} at {corner}" for corner in CORNERS)} model parts were trimmed by katro_trim.procedure, with fixed seeds
 ({SEED} for the parts, {SEED + 1} for the counter's phase). Each part's capacitance and the lag of both
 edges are drawn so that the trim law's A and B spread as in the osc bench's {spreads["kept"]} mismatch
 samples at ss, 1.4 V and 0 C (from {arguments.samples_run}): A by {spreads["a_rel"] * 100:.2f}% (one
 sigma), B by {spreads["b_abs"] * 1e9:.2f} ns, with a correlation of {spreads["correlation"]:+.2f}.
 The same spreads are applied at every corner. Samples left out as more than
 {OUTLIER_MADS:g} median absolute deviations from the median frequency: {outliers or "none"}.
-{len(retried)} of the model runs stalled at steps of 0.5 ns and were run again at 0.1 ns.
+{len(retried)} of the model runs stalled at steps of 0.5 ns and were run again at 0.1 ns, and
+{len(stalled)} of those stalled again.
 Every period is read as a tester does, by counting a {COUNTER_HZ / 1e6:g} MHz reference
 over {COUNTED_PERIODS} periods, to plus or minus one count. A part is within when the
 model's own frequency at its final code lies within 1.000 MHz plus or minus 1%.
 
-{table(["Corner", "Within 1%", "Codes used", "Parts at an end code", "Worst residual (%)"], trim_rows)}
+{table(["Corner", "Model failed", "Within 1%", "Codes used", "Parts at an end code", "Worst residual (%)"], trim_rows)}
+
+A part whose model stalled ngspice's solver at both step sizes is not trimmed and is
+counted under Model failed. The runs that failed: {", ".join(stalled) or "none"}.
 """
 
 

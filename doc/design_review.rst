@@ -197,8 +197,8 @@ are that read's hand calculations and one short ngspice deck, not signoff runs.
        capacitance through the wire-load file, and the model will carry the V-to-I's
        lag and t_d at each corner's own slope.
      - model_agreement
-     - met in the model bench runs of 22:11 to 22:15: 0.97% at tt, 0.80% at ss, 0.42%
-       at ff. The wire loads now come from the extraction with their couplings, the
+     - met in the clean-clone .ci/run of commit 036c2b3 (2026-12-26): 1.04% at tt,
+       0.84% at ss, 0.31% at ff. The wire loads now come from the extraction with their couplings, the
        fingered devices carry their drawn junction areas, and the lag and t_d are
        timed in the loop (the note Model against the extracted core)
    * - T4

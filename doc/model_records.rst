@@ -4,7 +4,7 @@ Records on the fitted model
 These records run the Verilog-A model (model/katro.va), fitted at each corner to the
 block benches at 1.8 V and 27 C, with the bias, the DAC and the blocks as schematics
 and the drawn core's wire loads. They are written by benches/model_records.py (``make
-model-records``), which ran from 2026-12-25 23:54 UTC to 2026-12-26 00:04 UTC. No figure was edited. Every
+model-records``), which ran from 2026-12-26 00:32 UTC to 2026-12-26 00:49 UTC. No figure was edited. Every
 figure here comes from the model, none from the transistors.
 
 Fitted parameters
@@ -26,10 +26,10 @@ n*Ut (mV)            46.81  51.34  42.63
 I_fold (uA)          1.853  1.678  2.108
 I_low (uA)           0.3288 0.3356 0.1951
 I_high (uA)          0.95   0.8432 1.015
-lag, top (ns)        26.83  32.09  25.32
-lag, bottom (ns)     15.06  21.69  12.51
-tau, top (ns)        1.406  1.406  1.406
-tau, bottom (ns)     1.406  1.406  1.406
+lag, top (ns)        -1.411 -19.79 25.32
+lag, bottom (ns)     12.52  -3.155 -3.317
+tau, top (ns)        41.13  74.38  1.406
+tau, bottom (ns)     4.987  36.34  23.66
 ==================== ====== ====== ======
 
 Frequency against code
@@ -41,70 +41,70 @@ of the supply ramp.
 ==== ======== ======== ========
 Code tt (MHz) ss (MHz) ff (MHz)
 ==== ======== ======== ========
-0    0.7376   0.5988   0.9324
-1    0.7490   0.6073   0.9454
-2    0.7592   0.6165   0.9596
-3    0.7692   0.6237   0.9718
-4    0.7804   0.6329   0.9859
-5    0.7908   0.6420   0.9990
-6    0.8019   0.6504   1.0116
-7    0.8125   0.6582   1.0251
-8    0.8227   0.6672   1.0382
-9    0.8331   0.6750   1.0513
-10   0.8431   0.6830   1.0640
-11   0.8534   0.6926   1.0768
-12   0.8636   0.7014   1.0896
-13   0.8748   0.7089   1.1027
-14   0.8846   0.7175   1.1161
-15   0.8951   0.7260   1.1286
-16   0.9060   0.7340   1.1414
-17   0.9159   0.7429   1.1547
-18   0.9251   0.7505   1.1667
-19   0.9362   0.7600   1.1783
-20   0.9471   0.7675   1.1925
-21   0.9564   0.7755   1.2057
-22   0.9668   0.7840   1.2172
-23   0.9775   0.7923   1.2305
-24   0.9872   0.8003   1.2423
-25   0.9975   0.8090   1.2556
-26   1.0075   0.8168   1.2685
-27   1.0177   0.8247   1.2802
-28   1.0278   0.8339   1.2929
-29   1.0380   0.8424   1.3063
-30   1.0478   0.8499   1.3184
-31   1.0574   0.8570   1.3310
-32   1.0672   0.8661   1.3429
-33   1.0776   0.8738   1.3558
-34   1.0866   0.8801   1.3676
-35   1.0975   0.8895   1.3797
-36   1.1081   0.8981   1.3927
-37   1.1171   0.9062   1.4037
-38   1.1275   0.9134   1.4170
-39   1.1378   0.9221   1.4288
-40   1.1466   0.9297   1.4405
-41   1.1566   0.9380   1.4531
-42   1.1663   0.9457   1.4646
-43   1.1760   0.9530   1.4763
-44   1.1870   0.9616   1.4885
-45   1.1955   0.9688   1.5021
-46   1.2047   0.9762   1.5135
-47   1.2162   0.9842   1.5247
-48   1.2249   0.9927   1.5373
-49   1.2345   1.0002   1.5494
-50   1.2446   1.0082   1.5607
-51   1.2539   1.0165   1.5730
-52   1.2635   1.0239   1.5848
-53   1.2734   1.0317   1.5958
-54   1.2819   1.0399   1.6070
-55   1.2927   1.0464   1.6204
-56   1.3020   1.0552   1.6316
-57   1.3118   1.0623   1.6434
-58   1.3206   1.0697   1.6551
-59   1.3297   1.0776   1.6667
-60   1.3401   1.0850   1.6775
-61   1.3495   1.0928   1.6889
-62   1.3585   1.1008   1.7009
-63   1.3686   1.1081   1.7144
+0    0.7379   0.5995   0.9321
+1    0.7491   0.6081   0.9458
+2    0.7600   0.6165   0.9587
+3    0.7697   0.6251   0.9727
+4    0.7805   0.6341   0.9856
+5    0.7912   0.6424   0.9991
+6    0.8022   0.6512   1.0123
+7    0.8125   0.6592   1.0249
+8    0.8228   0.6677   1.0384
+9    0.8332   0.6762   1.0515
+10   0.8438   0.6849   1.0643
+11   0.8542   0.6931   1.0768
+12   0.8646   0.7017   1.0900
+13   0.8745   0.7097   1.1033
+14   0.8849   0.7182   1.1157
+15   0.8955   0.7264   1.1285
+16   0.9058   0.7348   1.1414
+17   0.9158   0.7432   1.1543
+18   0.9260   0.7514   1.1671
+19   0.9356   0.7600   1.1796
+20   0.9466   0.7682   1.1921
+21   0.9566   0.7765   1.2056
+22   0.9673   0.7846   1.2181
+23   0.9770   0.7931   1.2306
+24   0.9871   0.8008   1.2441
+25   0.9975   0.8096   1.2553
+26   1.0074   0.8177   1.2681
+27   1.0174   0.8254   1.2809
+28   1.0276   0.8339   1.2931
+29   1.0380   0.8420   1.3058
+30   1.0476   0.8501   1.3186
+31   1.0577   0.8580   1.3302
+32   1.0674   0.8662   1.3429
+33   1.0775   0.8745   1.3549
+34   1.0878   0.8822   1.3674
+35   1.0973   0.8904   1.3795
+36   1.1072   0.8986   1.3914
+37   1.1170   0.9064   1.4054
+38   1.1270   0.9145   1.4159
+39   1.1373   0.9228   1.4283
+40   1.1474   0.9304   1.4408
+41   1.1563   0.9385   1.4518
+42   1.1664   0.9465   1.4656
+43   1.1761   0.9545   1.4774
+44   1.1864   0.9627   1.4886
+45   1.1952   0.9700   1.5015
+46   1.2055   0.9781   1.5123
+47   1.2152   0.9860   1.5246
+48   1.2251   0.9941   1.5372
+49   1.2344   1.0020   1.5494
+50   1.2444   1.0092   1.5612
+51   1.2533   1.0173   1.5724
+52   1.2631   1.0251   1.5850
+53   1.2728   1.0332   1.5955
+54   1.2824   1.0406   1.6082
+55   1.2907   1.0483   1.6209
+56   1.3015   1.0561   1.6323
+57   1.3107   1.0643   1.6437
+58   1.3203   1.0717   1.6540
+59   1.3299   1.0799   1.6669
+60   1.3395   1.0871   1.6784
+61   1.3489   1.0949   1.6888
+62   1.3580   1.1026   1.7011
+63   1.3683   1.1101   1.7130
 ==== ======== ======== ========
 
 Production trim over a population
@@ -117,15 +117,19 @@ samples at ss, 1.4 V and 0 C (from the .ci/run of a clean clone of commit 4095ab
 sigma), B by 29.49 ns, with a correlation of -0.33.
 The same spreads are applied at every corner. Samples left out as more than
 5 median absolute deviations from the median frequency: 28 (1.359 MHz).
-5 of the model runs stalled at steps of 0.5 ns and were run again at 0.1 ns.
+24 of the model runs stalled at steps of 0.5 ns and were run again at 0.1 ns, and
+5 of those stalled again.
 Every period is read as a tester does, by counting a 100 MHz reference
 over 1000 periods, to plus or minus one count. A part is within when the
 model's own frequency at its final code lies within 1.000 MHz plus or minus 1%.
 
-====== ============ ========== ==================== ==================
-Corner Within 1%    Codes used Parts at an end code Worst residual (%)
-====== ============ ========== ==================== ==================
-tt     1000 of 1000 17 to 36   0                    -0.623
-ss     265 of 300   39 to 56   0                    -1.900
-ff     229 of 300   0 to 12    8                    +2.503
-====== ============ ========== ==================== ==================
+====== ============ ========== ========== ==================== ==================
+Corner Model failed Within 1%  Codes used Parts at an end code Worst residual (%)
+====== ============ ========== ========== ==================== ==================
+tt     3            997 of 997 17 to 36   0                    +0.570
+ss     1            275 of 299 39 to 56   0                    -1.888
+ff     1            222 of 299 0 to 12    9                    +2.272
+====== ============ ========== ========== ==================== ==================
+
+A part whose model stalled ngspice's solver at both step sizes is not trimmed and is
+counted under Model failed. The runs that failed: /work/main/build/model_records/population_tt/round0/part81, /work/main/build/model_records/population_tt/round0/part868, /work/main/build/model_records/population_tt/round2/part33, /work/main/build/model_records/population_ss/round1/part208, /work/main/build/model_records/population_ff/round2/part75.

@@ -73,7 +73,7 @@ The model bench (`model`, benches/model.py) fits every parameter at the corner f
 | V-to-I into the trigger, vcap in slow passes through each threshold | I_low and I_high, and vcap and the source voltage at each, which give R, the sink, V_0 and n·Ut |
 | V-to-I into the trigger, with the ramp on ideal sources of its currents | the lag of ix and the trigger's delay at each edge, at the loop's own slopes |
 
-The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 and the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst.
+The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 and the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt, where every simulated part lands within 1%, and 300 at each of ss and ff, where 24 and 77 miss (listed in signoff/pending).
 
 Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
@@ -90,7 +90,7 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 92b2388, from 23:10 to 23:49 on 2026-12-25, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 036c2b3, from 00:14 to 00:53 on 2026-12-26, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -107,7 +107,7 @@ Every figure below comes from the whole `signoff run signoff/katro.toml` that .c
 | Bias start-up with the DAC as load | at most 5 us | 3.07 to 4.46 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
 | Period jitter, estimated from .noise | stretch, 0.1% | 0.49 to 0.53% rms, with the split's trips at the trigger's own level (doc/notes/split-lower-trip.rst) | missed (stretch) |
-| Model against transistors at code 32 | at most 2% | 1.05% (tt), 0.93% (ss), 0.43% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
+| Model against transistors at code 32 | at most 2% | 1.04% (tt), 0.84% (ss), 0.31% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
 | Core area | reported | 10,810 um² | reported |
 
 The project's own rows in the same run:
@@ -154,7 +154,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
-`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 39 minutes on 8 cores on the clean clone of commit 92b2388 (23:10 to 23:49 on 2026-12-25), against the 30 minutes that it aims at, while a worker's simulations on three cores shared the machine. The model bench added about 6 minutes at each corner and the I_o count fault reruns it, where it reran the trim bench before; the run on commit 2bf350b without the model took 27 minutes. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 39 minutes on 8 cores on the clean clone of commit 036c2b3 (00:14 to 00:53 on 2026-12-26), against the 30 minutes that it aims at, while the model records ran on three to five cores beside it; the run on commit 92b2388 (23:10 to 23:49) took 39 minutes with another worker on three cores. The model bench added about 6 minutes at each corner and the I_o count fault reruns it, where it reran the trim bench before; the run on commit 2bf350b without the model took 27 minutes. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Trim on the tester
 
