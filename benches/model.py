@@ -8,7 +8,6 @@ extracted core where signoff gives it.
 import json
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -543,9 +542,7 @@ def code_for(frequencies, target_hz=procedure.TARGET_HZ):
 # the bench
 
 def side_by_side(*jobs):
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+    return macro.side_by_side(lambda job: job(), jobs)
 
 
 def measure(folder, vdd, temp, header, netlist):

@@ -10,10 +10,8 @@ build/model/codes.csv.
 import argparse
 import csv
 import json
-import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -36,7 +34,6 @@ COUNTER_HZ = 100e6
 COUNTED_PERIODS = 1000
 TOLERANCE = 0.01
 OUTLIER_MADS = 5.0
-WORKERS = int(os.environ.get("KATRO_WORKERS", "3"))
 
 
 class RecordError(RuntimeError):
@@ -95,8 +92,7 @@ def periods(folder, vdd, temp, osdi, parts):
             raise RecordError(f"{run_folder}: the model gave no frequency")
         return 1 / found[f"f_code{code}"]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(one, enumerate(parts)))
+    return macro.side_by_side(one, list(enumerate(parts)))
 
 
 # frequency against code
@@ -225,8 +221,7 @@ def main(argv):
 
     spreads = mismatch_spreads(read_samples(ROOT / arguments.samples))
     osdi = model.compile_model(out / "osdi")
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        fitted_parameters = dict(zip(CORNERS, pool.map(lambda corner: run_model_bench(out, corner), CORNERS)))
+    fitted_parameters = dict(zip(CORNERS, macro.side_by_side(lambda corner: run_model_bench(out, corner), CORNERS)))
 
     sweeps, trims, failed = {}, {}, {}
     for corner in CORNERS:
