@@ -31,7 +31,7 @@ def work_folder():
 
 def trimmed_part(folder):
     def measure(code):
-        clock = macro.run(code, TRIM_VDD, TRIM_TEMP, folder / f"trim_code{code:02d}")
+        clock = macro.run(code, TRIM_VDD, TRIM_TEMP, folder / f"trim_code{code:02d}", window=macro.NEAR_MID)
         if not clock.oscillates:
             raise macro.SimulationError(f"no whole clock at code {code}, 1.8 V, 27 C")
         return clock.period
@@ -54,7 +54,7 @@ def drift_bench():
 
     def measure(point):
         vdd, temp = point
-        clock = macro.run(result.code, vdd, temp, folder / f"drift_{vdd:g}v_{temp:g}c")
+        clock = macro.run(result.code, vdd, temp, folder / f"drift_{vdd:g}v_{temp:g}c", window=macro.NEAR_MID)
         if not clock.oscillates:
             raise macro.SimulationError(f"no whole clock at {vdd} V, {temp} C")
         return clock.frequency

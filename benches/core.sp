@@ -28,8 +28,9 @@ rtrim3 trim3_source trim3 10k
 rtrim4 trim4_source trim4 10k
 rtrim5 trim5_source trim5 10k
 
-* measurement window, written beside the waveform as in the osc bench
-.param window_start=12u window_stop=25u
+* measurement window, written beside the waveform and set as in the osc bench
+.param window_start=11u
+.param window_stop={window_start + 6*(125.4u/(64 + code) + 0.04u)}
 .csparam window_stop={window_stop}
 vstart nstart 0 {window_start}
 vstop nstop 0 {window_stop}
@@ -39,7 +40,8 @@ vstop nstop 0 {window_stop}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&window_stop 0 2n
+* largest step 5 ns, as in benches/macro.py
+tran 1n $&window_stop 0 5n
 wrdata core.txt v(clk) v(nstart) v(nstop)
 .endc
 .end

@@ -162,11 +162,16 @@ def schmitt_probe(netlist, probe):
 
 
 def transient(folder, vdd, temp, header, netlist):
-    """The macro at code 32 with vcap, up and the trigger's nets, over its measurement window."""
+    """The macro at code 32 with vcap, up and the trigger's nets, over its measurement window.
+
+    The model bench takes its transistors' frequency from this run too, so that the two
+    benches share one run at a corner (macro.shared_simulate).
+    """
     inner = {schmitt_probe(netlist, probe): probe for probe in (CLAMP_CENTRE, SECOND_STAGE)}
-    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, UP, *inner))
+    data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, UP, *inner),
+                           window=macro.NEAR_MID)
     data = {inner.get(name, name): values for name, values in data.items()}
-    window = data["time"] >= macro.window_start()
+    window = data["time"] >= macro.NEAR_MID.start
     return {name: values[window] for name, values in data.items()}
 
 

@@ -1,7 +1,10 @@
 """Transient runs of the whole macro in ngspice, for the command benches."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,8 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = ROOT / "netlist" / "katro.spice"
 
 RAMP_US = 2.0
-STOP_US = 20.0
-WINDOW_US = 10.0
 LOAD_FF = 20.0
 TRIM_OHMS = 10e3
 SUPPLY_OHMS = 10.0
@@ -33,6 +34,45 @@ class SimulationError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
 
 
+# Length of the whole-macro transients, the one place for every kind of run of the
+# command benches (doc/notes/ci-transient-length.rst). The supply rises in RAMP_US,
+# the bias starts, and the period settles to 0.02% by 9.6 us at tt; SETTLE_US adds
+# 2 us for a Schmitt trigger that settles more slowly. The window then holds
+# PERIODS whole periods at the slowest frequency that the kind of run can see, and
+# period.measure takes the last five of them.
+SETTLE_US = 11.0
+PERIODS = 6
+# largest time step: 5 ns moves the period by 0.017% from the 2 ns that the runs
+# took before, at 30% less CPU, since the clock's edges set the step near them
+STEP_NS = 5
+
+
+class Window:
+    """A run that settles by SETTLE_US and then holds PERIODS periods at slowest_mhz."""
+
+    def __init__(self, slowest_mhz):
+        self.slowest_mhz = slowest_mhz
+
+    @property
+    def start(self):
+        return SETTLE_US * 1e-6
+
+    @property
+    def stop_us(self):
+        return round(SETTLE_US + PERIODS / self.slowest_mhz, 3)
+
+
+# any code at any corner: code 0 at ss, 1.4 V, 0 C runs at 0.55 to 0.65 MHz
+ANY_CODE = Window(0.5)
+# code 32 at any corner's supply and temperature (0.82 MHz and up under mismatch at
+# ss, 1.4 V, 0 C), the trim search at 1.8 V (code 32, then codes near 1 MHz), and
+# the trimmed code over the drift points (within a few % of 1 MHz)
+NEAR_MID = Window(0.75)
+
+STOP_US = ANY_CODE.stop_us
+WINDOW_US = STOP_US - SETTLE_US
+
+
 def top_subcircuit():
     """The top netlist without its includes, whose cells signoff supplies in $SIGNOFF_NETLIST."""
     lines = TOP_NETLIST.read_text().splitlines()
@@ -45,7 +85,7 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def deck(code, vdd, temp, header, netlist, probes=()):
+def deck(code, vdd, temp, header, netlist, probes=(), window=ANY_CODE):
     bits = trim_bits(code)
     vectors = " ".join(["v(clk)", *probes])
     trim = "\n".join(
@@ -69,7 +109,7 @@ cload clk 0 {LOAD_FF:g}f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {STOP_US:g}u 0 2n
+tran 1n {window.stop_us:g}u 0 {STEP_NS:g}n
 wrdata clk.txt {vectors}
 .endc
 .end
@@ -96,22 +136,61 @@ def simulate(text, folder, name):
     return text
 
 
-def window_start():
-    return (STOP_US - WINDOW_US) * 1e-6
+def window_start(window=ANY_CODE):
+    return window.start
 
 
-def waveforms(code, vdd, temp, folder, header=None, netlist=None, probes=()):
+# runs of equal decks on equal netlists are made once and shared, so that the drift
+# bench takes the trim bench's search and the model bench the jitter bench's run
+SHARED_RUNS = ROOT / "build" / "macro_runs"
+SHARED_FILES = ("run.sp", "run.log", "clk.txt")
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def shared_simulate(text, folder, header, netlist):
+    """simulate(text, folder, "run"), made once for every equal deck on equal files.
+
+    The key is the deck with the header's and the netlist's paths replaced by their
+    contents' digests. A run in progress holds its lock, so a second bench waits for it
+    and copies its files instead of running it again.
+    """
+    key = text
+    for path in (header, netlist):
+        key = key.replace(str(path), digest(Path(path).read_text(errors="replace")))
+    place = SHARED_RUNS / digest(SPICEINIT + key)
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (place / "done").exists():
+            simulate(text, place, "run")
+            (place / "done").write_text(f"{folder}\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in SHARED_FILES:
+        shutil.copyfile(place / name, folder / name)
+    (folder / "shared_from.txt").write_text(f"{place}\n")
+
+
+def waveforms(code, vdd, temp, folder, header=None, netlist=None, probes=(), window=ANY_CODE):
     """Simulate the macro and return v(clk) and the probes over the whole run."""
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    simulate(deck(code, vdd, temp, header, netlist, probes), folder, "run")
-    return waveform.load(Path(folder) / "clk.txt", stop=STOP_US * 1e-6)
+    shared_simulate(deck(code, vdd, temp, header, netlist, probes, window), folder, header, netlist)
+    return waveform.load(Path(folder) / "clk.txt", stop=window.stop_us * 1e-6)
 
 
-def run(code, vdd, temp, folder, header=None, netlist=None):
+def run(code, vdd, temp, folder, header=None, netlist=None, window=ANY_CODE):
     """Simulate the macro and return its clock over the measurement window."""
-    data = waveforms(code, vdd, temp, folder, header, netlist)
-    return period.measure(data["time"], data["v(clk)"], vdd, start=window_start())
+    data = waveforms(code, vdd, temp, folder, header, netlist, window=window)
+    return clock(data, vdd, window)
+
+
+def clock(data, vdd, window=ANY_CODE):
+    """The clock of a macro run over its window."""
+    return period.measure(data["time"], data["v(clk)"], vdd, start=window.start)
 
 
 def workers(jobs):

@@ -15,7 +15,7 @@ import numpy as np
 from katro_trim import law, period, procedure, waveform
 from model import fit
 
-from . import macro
+from . import jitter, macro
 from .jitter import defines
 
 CODE = law.MID_CODE
@@ -551,7 +551,9 @@ def measure(folder, vdd, temp, header, netlist):
     figures = {}
 
     def transistors():
-        clock = macro.run(CODE, vdd, temp, folder / "macro", header, netlist)
+        # the jitter bench's run at the corner, which the two benches share
+        data = jitter.transient(folder / "macro", vdd, temp, header, netlist)
+        clock = period.measure(data["time"], data["v(clk)"], vdd, start=data["time"][0])
         if not clock.oscillates:
             raise ModelError(f"the macro does not oscillate at code {CODE}")
         return clock.frequency

@@ -24,8 +24,12 @@ rtrim3 trim3_source trim3 10k
 rtrim4 trim4_source trim4 10k
 rtrim5 trim5_source trim5 10k
 
-* measurement window, from start-up to the end of the run
-.param window_start=12u window_stop=25u
+* measurement window, from the settled period to the end of the run: six periods at
+* the slowest that the code can see, T = 125.4u/(64+code) + 0.04u, which is 0.5 MHz at
+* code 0 against 0.59 MHz at ss, 1.4 V, 0 C (doc/notes/ci-transient-length.rst). The
+* second run at code 63 keeps the first run's stop.
+.param window_start=11u
+.param window_stop={window_start + 6*(125.4u/(64 + code) + 0.04u)}
 .csparam window_start={window_start}
 .csparam window_stop={window_stop}
 
@@ -39,7 +43,8 @@ vstop nstop 0 {window_stop}
 set wr_singlescale
 set wr_vecnames
 
-tran 1n $&window_stop 0 2n
+* largest step 5 ns, as in benches/macro.py
+tran 1n $&window_stop 0 5n
 let supply_power = -i(vsupply)*v(supply)*1e6
 meas tran power_uw avg supply_power from=$&window_start to=$&window_stop
 wrdata osc_first.txt v(clk) v(ncode) v(nstart) v(nstop)
@@ -49,7 +54,7 @@ let first_code = v(ncode)[0]
 if first_code < 62.5
   alterparam code=63
   reset
-  tran 1n $&window_stop 0 2n
+  tran 1n $&window_stop 0 5n
   wrdata osc_second.txt v(clk) v(ncode) v(nstart) v(nstop)
 end
 .endc
