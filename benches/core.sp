@@ -28,9 +28,10 @@ rtrim3 trim3_source trim3 10k
 rtrim4 trim4_source trim4 10k
 rtrim5 trim5_source trim5 10k
 
-* measurement window, written beside the waveform and set as in the osc bench
+* measurement window, written beside the waveform and set as in the osc bench, on a
+* 10 ns grid since tran reads $&window_stop to six digits
 .param window_start=11u
-.param window_stop={window_start + 6*(125.4u/(64 + code) + 0.04u)}
+.param window_stop={window_start + 10n*(floor(6*(125.4u/(64 + code) + 0.04u)/10n) + 1)}
 .csparam window_stop={window_stop}
 vstart nstart 0 {window_start}
 vstop nstop 0 {window_stop}

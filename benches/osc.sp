@@ -26,10 +26,11 @@ rtrim5 trim5_source trim5 10k
 
 * measurement window, from the settled period to the end of the run: six periods at
 * the slowest that the code can see, T = 125.4u/(64+code) + 0.04u, which is 0.5 MHz at
-* code 0 against 0.59 MHz at ss, 1.4 V, 0 C (doc/notes/ci-transient-length.rst). The
-* second run at code 63 keeps the first run's stop.
+* code 0 against 0.59 MHz at ss, 1.4 V, 0 C (doc/notes/ci-transient-length.rst), on
+* a 10 ns grid, since tran reads $&window_stop to six digits. The second run at code
+* 63 takes code 63's window.
 .param window_start=11u
-.param window_stop={window_start + 6*(125.4u/(64 + code) + 0.04u)}
+.param window_stop={window_start + 10n*(floor(6*(125.4u/(64 + code) + 0.04u)/10n) + 1)}
 .csparam window_start={window_start}
 .csparam window_stop={window_stop}
 
