@@ -2,6 +2,7 @@
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,13 @@ STARTUP_RAMP = 10e-6
 STARTUP_STOP = 45e-6
 STARTUP_LOW_VDD = 1.4
 SETTLE_BAND = 0.02
+CLEAN_VCAP = "v(xkatro.xcore.vcap)"
+CLEAN_HYSTERESIS = 0.1
+CLEAN_LEAST_SWING = 0.05
+CLEAN_LEAST_CYCLES = 4
+CLEAN_LONGEST_CYCLE = 1.5
+CLEAN_LEAST_PULSE = 0.4
+CLEAN_FREQUENCY_BAND = 0.01
 
 
 def figure(name, value):
@@ -180,6 +188,104 @@ def startup_post():
     figure("f_final_mhz", final / 1e6)
 
 
+@dataclass
+class CleanClock:
+    clean: bool
+    ramp_cycles: int
+    ramp_frequency: float
+    frequency: float
+    extra_edges: int
+    shortest_pulse: float
+
+
+def ramp_rises(time, vcap, hysteresis=CLEAN_HYSTERESIS, least_swing=CLEAN_LEAST_SWING):
+    """Times at which vcap rises through its mid level, counted once a cycle.
+
+    The level has a hysteresis of `hysteresis` times vcap's swing: a rise counts
+    when vcap passes mid + h/2 after it last lay under mid - h/2, and is timed
+    there. A swing under least_swing volts is no ramp, and gives no rises.
+    """
+    swing = float(np.ptp(vcap))
+    if swing < least_swing:
+        return np.array([])
+    middle = (float(np.max(vcap)) + float(np.min(vcap))) / 2
+    high, low = middle + hysteresis * swing / 2, middle - hysteresis * swing / 2
+    rises, armed = [], False
+    for index in range(1, len(time)):
+        if vcap[index] < low:
+            armed = True
+        elif armed and vcap[index] > high:
+            t0, t1, v0, v1 = time[index - 1], time[index], vcap[index - 1], vcap[index]
+            rises.append(t0 + (high - v0) * (t1 - t0) / (v1 - v0) if v0 < high else t1)
+            armed = False
+    return np.array(rises)
+
+
+def clean_clock(time, clk, vcap, vdd, start, stop):
+    """Whether clk gives one clean edge a ramp cycle of vcap between start and stop.
+
+    A ramp cycle runs from one rise of vcap through its mid level (ramp_rises) to
+    the next. The clock is clean when vcap makes at least CLEAN_LEAST_CYCLES whole
+    cycles and runs through the window (no cycle, and no stretch before the first
+    rise or after the last, longer than CLEAN_LONGEST_CYCLE median cycles), clk
+    rises through vdd/2 exactly once in every whole cycle and at most once in the
+    part cycles at the window's ends, no high or low time of clk is shorter than
+    CLEAN_LEAST_PULSE of the median period, and clk's frequency equals the ramp's
+    within CLEAN_FREQUENCY_BAND. The median period is the ramp's median cycle, and
+    clk's own only without a ramp, since second edges shorten clk's median period.
+    Figures that the window cannot give are nan.
+    """
+    inside = (time >= start) & (time <= stop)
+    time, clk, vcap = time[inside], clk[inside], vcap[inside]
+    if time.size < 2:
+        raise period.MeasurementError(f"no points between {start:.6g} and {stop:.6g} s")
+    ramp = ramp_rises(time, vcap)
+    cycles = max(ramp.size - 1, 0)
+    ramp_frequency = cycles / (ramp[-1] - ramp[0]) if cycles else float("nan")
+    runs = cycles >= CLEAN_LEAST_CYCLES
+    if runs:
+        longest = max(np.max(np.diff(ramp)), ramp[0] - start, stop - ramp[-1])
+        runs = longest <= CLEAN_LONGEST_CYCLE * np.median(np.diff(ramp))
+
+    rises = period.crossings(time, clk, vdd / 2, "rise")
+    falls = period.crossings(time, clk, vdd / 2, "fall")
+    bounds = np.concatenate([[start], ramp, [stop]])
+    counts = np.histogram(rises, bounds)[0]
+    extra = int(np.sum(np.maximum(counts - 1, 0)))
+    one_each = cycles > 0 and bool(np.all(counts[1:-1] == 1))
+
+    frequency = shortest = float("nan")
+    if rises.size >= 2:
+        frequency = (rises.size - 1) / (rises[-1] - rises[0])
+        edges = np.sort(np.concatenate([rises, falls]))
+        typical = np.median(np.diff(ramp)) if cycles else np.median(np.diff(rises))
+        shortest = float(np.min(np.diff(edges)) / typical)
+    clean = (runs and one_each and extra == 0 and shortest >= CLEAN_LEAST_PULSE
+             and abs(frequency / ramp_frequency - 1) <= CLEAN_FREQUENCY_BAND)
+    return CleanClock(clean=bool(clean), ramp_cycles=cycles, ramp_frequency=ramp_frequency,
+                      frequency=frequency, extra_edges=extra, shortest_pulse=shortest)
+
+
+def clean_post():
+    path = work_folder() / "clean.txt"
+    data = waveform.load(path)
+    try:
+        start, stop, vcap = float(data["wstart"][0]), float(data["wstop"][0]), data[CLEAN_VCAP]
+        clk = data["v(clk)"]
+    except KeyError as missing:
+        raise waveform.WaveformError(f"{path}: no column {missing}") from None
+    if not 0 <= start < stop:
+        raise waveform.WaveformError(f"{path}: window {start:.6g} to {stop:.6g} s is empty")
+    waveform.require_end(data["time"], stop, path)
+    result = clean_clock(data["time"], clk, vcap, corner_vdd(), start, stop)
+    figure("clean", 1 if result.clean else 0)
+    figure("ramp_cycles", result.ramp_cycles)
+    figure("extra_edges", result.extra_edges)
+    if np.isfinite(result.frequency):
+        figure("f_mhz", result.frequency / 1e6)
+        figure("shortest_pulse_pct", result.shortest_pulse * 100)
+
+
 def jitter_bench():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     value, slope, loop_delay, crossings = jitter.estimate(work_folder(), corner_vdd(), header, netlist)
@@ -222,6 +328,7 @@ def split_bench():
 
 
 BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "core": core_post, "startup": startup_post,
+           "clean": clean_post,
            "split": split_bench, "model": model.bench}
 
 
