@@ -8,8 +8,8 @@ from . import law
 TARGET_HZ = 1.0e6
 
 # nominal b, four loop delays less the lead of the v-to-i's source capacitance, from
-# two codes of the trim bench on the extracted core at tt, ss and ff (38, 52 and 32 ns)
-B_NOMINAL = 0.04e-6
+# the trim bench's codes on the extracted core at tt, ss and ff (93, 103 and 84 to 97 ns)
+B_NOMINAL = 0.093e-6
 
 # mid code, the computed code and one step from it
 MEASUREMENTS = 3

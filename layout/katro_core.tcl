@@ -40,20 +40,18 @@ set devices {
     {xpl1b        pfet  {w 2 l 2 nf 1}             {b ib2 vdd vdd}}
     {xpl2         pfet  {w 2 l 1 nf 2}             {c ib2 vdd vdd}}
     {xinc_p       pfet  {w 0.84 l 0.15 nf 1}       {n1 c vdd vdd}}
-    {xin1_p       pfet  {w 0.84 l 0.15 nf 1}       {n2 n1 vdd vdd}}
-    {xiup_p       pfet  {w 1.68 l 0.15 nf 1}       {up n1 vdd vdd}}
-    {xiub_p       pfet  {w 1.68 l 0.15 nf 1}       {upb n2 vdd vdd}}
-    {xick_p       pfet  {w 2 l 0.15 nf 1}          {clk n1 vdd vdd}}
+    {xiup_p       pfet  {w 0.42 l 0.5 nf 1}        {up ga vdd vdd}}
+    {xiub_p       pfet  {w 1.68 l 0.15 nf 1}       {upb up vdd vdd}}
+    {xick_p       pfet  {w 0.42 l 0.5 nf 1}        {clk ga vdd vdd}}
     {xigv_p       pfet  {w 0.42 l 0.15 nf 1}       {gv n1 vf vdd}}
-    {xiga_p       pfet  {w 0.42 l 0.15 nf 1}       {ga gv vf vdd}}
+    {xiga_p       pfet  {w 0.84 l 0.15 nf 1}       {ga gv vf vdd}}
 
     {xinc_n       nfet  {w 0.42 l 0.15 nf 1}       {n1 c vss vss}}
-    {xin1_n       nfet  {w 0.42 l 0.15 nf 1}       {n2 n1 vss vss}}
-    {xiup_n       nfet  {w 0.84 l 0.15 nf 1}       {up n1 vss vss}}
-    {xiub_n       nfet  {w 0.84 l 0.15 nf 1}       {upb n2 vss vss}}
-    {xick_n       nfet  {w 1 l 0.15 nf 1}          {clk n1 vss vss}}
+    {xiup_n       nfet  {w 0.84 l 0.15 nf 1}       {up ga vss vss}}
+    {xiub_n       nfet  {w 0.84 l 0.15 nf 1}       {upb up vss vss}}
+    {xick_n       nfet  {w 1 l 0.15 nf 1}          {clk ga vss vss}}
     {xigv_n       nfet  {w 0.42 l 0.15 nf 1}       {gv n1 vss vss}}
-    {xiga_n       nfet  {w 0.42 l 0.15 nf 1}       {ga gv vss vss}}
+    {xiga_n       nfet  {w 0.84 l 0.15 nf 1}       {ga gv vss vss}}
 
     {xpc          pfet  {w 2 l 0.5 nf 1}           {vcap upb ichg ichg}}
     {xpd          pfet  {w 2 l 0.5 nf 1}           {vss up ichg ichg}}
@@ -68,14 +66,14 @@ set rows {
     {xc xr}
     {xpc xpd xnc xnd xdum xcas xn xcg}
     {xpo1 xpo2 xpo3 xpo4 xpd1 xpd2 xpo5 xpo6 xpo7 xpo8 xcf}
-    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv xnpd xigv_n xigv_p xiga_p xiga_n}
-    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xin1_p xin1_n xiup_p xiup_n xiub_p xiub_n xick_p xick_n}
+    {dummy_left xnfr xndr xnfa xnda xnfb xndb dummy_right xng xnh xnci xnpa xnpv xnpd xigv_n xigv_p xiga_p xiga_n xiup_n xiup_p xick_n xick_p}
+    {xpb1 xpr xpb2 xpl1a xpl1b xpl2 xinc_p xinc_n xiub_p xiub_n}
 }
 
 set ports {vdd vss ichg idis io ii ifold ib1 ib2 isink clk}
 
 # nets that swing rail to rail
-set switching {up upb clk n1 n2 ga gv}
+set switching {up upb clk n1 ga gv}
 
 # inner nets that benches probe by name
 set probed {vcap ix up upb}

@@ -114,13 +114,13 @@ def test_no_measurement_asks_for_mid_code():
 
 
 def test_kept_code_asks_for_its_neighbour_across_1_mhz():
-    assert tester.run(["32=9.268e-7", "25=1.003e-6"]).line == "measure 26"
-    assert tester.run(["32=9.268e-7", "25=0.997e-6"]).line == "measure 24"
+    assert tester.run(["32=9.598e-7", "28=1.003e-6"]).line == "measure 29"
+    assert tester.run(["32=9.598e-7", "28=0.997e-6"]).line == "measure 27"
 
 
 def test_final_line_carries_code_and_frequency():
-    report = tester.run(["32=9.268e-7", "25=1.003e-6", "26=0.993e-6"])
-    assert report.line == "trimmed 25 997009.0"
+    report = tester.run(["32=9.598e-7", "28=0.997e-6", "27=1.007e-6"])
+    assert report.line == "trimmed 28 1003009.0"
     assert report.exit_status == tester.EXIT_STEP
 
 
@@ -194,9 +194,9 @@ BAD_INPUT = {
     "negative resolution": ["--resolution", "-1e-9"],
     "both periods and resolution": ["--periods", "10", "--resolution", "1e-9"],
     "no mid code": ["25=1e-6"],
-    "wrong second code": ["32=9.268e-7", "26=1e-6"],
-    "code after the end": ["32=9.268e-7", "25=1.003e-6", "26=0.993e-6", "27=0.983e-6"],
-    "step the procedure did not ask for": ["32=9.268e-7", "25=1.003e-6", "24=1.013e-6"],
+    "wrong second code": ["32=9.598e-7", "26=1e-6"],
+    "code after the end": ["32=9.598e-7", "28=0.997e-6", "27=1.007e-6", "26=1.017e-6"],
+    "step the procedure did not ask for": ["32=9.598e-7", "28=0.997e-6", "29=0.987e-6"],
 }
 
 
@@ -297,11 +297,12 @@ def needed_after_mismatch(code, b, sigmas):
 @lru_cache(maxsize=None)
 def population():
     generator = np.random.default_rng(SEED)
-    lowest = needed_after_mismatch(6, 0.032e-6, -3)
-    highest = needed_after_mismatch(46, 0.052e-6, 3)
+    # 3.5 sigmas past the fast and slow corners, so that a few parts lie out of range
+    lowest = needed_after_mismatch(8, 0.084e-6, -3.5)
+    highest = needed_after_mismatch(51, 0.103e-6, 3.5)
     parts = []
     for _ in range(PARTS):
-        b = generator.uniform(0.030e-6, 0.055e-6)
+        b = generator.uniform(0.080e-6, 0.105e-6)
         a = (TARGET - b) * (law.BASE_UNITS + generator.uniform(lowest, highest))
 
         # unit count of each code, every step kept to the largest dac step
@@ -355,7 +356,13 @@ def test_reachable_parts_land_within_half_a_step(periods_counted):
     assert not misses, "\n".join(misses)
 
 
-@pytest.mark.parametrize("periods_counted", [1, 1000])
+# listed miss at one period: 5 of the 9 parts out of range (82, 168, 195, 270 and 281) end at
+# code 63 running 1.04 to 1.55% slow, which reads 1.01 us, 0.9901 MHz, inside the limit
+@pytest.mark.parametrize("periods_counted", [
+    pytest.param(1, marks=pytest.mark.xfail(
+        strict=True, reason="readings in whole counts of 10 ns are as coarse as the limit")),
+    1000,
+])
 def test_unreachable_parts_are_reported(periods_counted):
     reports = trimmed(periods_counted)
     unreachable = [(index, report) for index, (part, report) in enumerate(zip(population(), reports))
@@ -365,8 +372,8 @@ def test_unreachable_parts_are_reported(periods_counted):
 
 
 # listed miss at one period: a period reads in whole counts of 10 ns, and 0.99 us is already
-# 1.0101 MHz, so 4 of 298 reachable parts (67, 132, 147 and 215) read 0.99 us at their final
-# code, which lies 0.02 to 0.89% fast
+# 1.0101 MHz, so 5 of 291 reachable parts are reported missed or unreachable (67, 147 and 215
+# at code 0, 0.52 to 0.84% fast, 116 and 269 at codes 45 and 62)
 @pytest.mark.parametrize("periods_counted", [
     pytest.param(1, marks=pytest.mark.xfail(
         strict=True, reason="readings in whole counts of 10 ns are as coarse as the limit")),
