@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout wires wires-check model test pytest signoff sensitivity crossings mismatch-ff split model-records plots plots-transistor clean
+.PHONY: osc layout wires wires-check model test pytest signoff sensitivity crossings mismatch-ff mismatch-ss mismatch-ss-seed split model-records plots plots-transistor clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -54,6 +54,15 @@ crossings:
 
 mismatch-ff:
 	$(PYTHON) benches/mismatch.py ff 30 doc/mismatch_ff.rst
+
+# the ss draw of seed SEED, which ci never uses, and ci's own draw read back from a whole
+# signoff run in this working tree
+SEED ?= 7
+mismatch-ss-seed:
+	$(PYTHON) benches/mismatch.py ss 30 doc/mismatch_ss_seed$(SEED).rst --seed $(SEED)
+
+mismatch-ss:
+	$(PYTHON) benches/mismatch.py ss 30 doc/mismatch_ss.rst --taken-from build/signoff/katro --run "$(MISMATCH_RUN)"
 
 # outside ci: the model bench at 1.8 v, 27 c at each corner, then the model at every
 # code and the trim over 1000 model parts a corner, into doc/model_records.rst. the

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run the osc bench with mismatch samples at one corner and write the trim margins to doc/."""
 
+import argparse
 import re
 import statistics
 import subprocess
@@ -45,9 +46,16 @@ def cell(figures, name, digits=5):
     return f"{figures[name]:.{digits}g}" if name in figures else "none"
 
 
-def write(path, corner, count, command, started, samples):
+def spread_pct(values):
+    """Standard deviation of values as a share of their mean, in percent."""
+    return statistics.stdev(values) / statistics.mean(values) * 100 if len(values) > 1 else 0.0
+
+
+def write(path, corner, count, command, started, samples, seed=None):
     margins = {index: figures["margin_codes"] for index, figures in samples.items() if "margin_codes" in figures}
     values = list(margins.values())
+    frequencies = [figures["f_mhz"] for figures in samples.values() if "f_mhz" in figures]
+    draw = "CI's own seeds" if seed is None else f"the draw of seed {seed}, which CI never uses"
     under = [index for index, value in margins.items() if value < LEAST_MARGIN]
     stopped = sorted(index for index, figures in samples.items() if figures["oscillates"] != 1)
     title = f"Trim margin under mismatch at {corner}"
@@ -56,14 +64,14 @@ def write(path, corner, count, command, started, samples):
         "=" * len(title),
         "",
         f"The osc bench ran {count} mismatch samples of the whole macro at the {corner} corner, with the",
-        "drawn core extracted and the bias and DAC as schematics, and with fixed seeds. Each sample",
+        f"drawn core extracted and the bias and DAC as schematics, and with {draw}. Each sample",
         "is measured at code 32 and at code 63, and the",
         "margin is the distance in codes from the code that reaches 1.000 MHz to the nearer end of",
         "the range, negative when that code lies outside 0 to 63. The locked row",
         f"mismatch_trim_margin asks for at least {LEAST_MARGIN} codes at ss only.",
         "",
-        f"The run was ``{command}``, started at {started:%Y-%m-%d %H:%M} UTC. This file is written",
-        f"by benches/mismatch.py (``make mismatch-{corner}``), and no figure was edited.",
+        f"The run was ``{command}``" + (f", started at {started:%Y-%m-%d %H:%M} UTC." if started else ".") + " This file is written",
+        "by benches/mismatch.py, and no figure was edited.",
         "",
         "========================== ==========",
         "Quantity                   Value",
@@ -71,6 +79,8 @@ def write(path, corner, count, command, started, samples):
         f"samples that oscillate     {count - len(stopped)} of {count}",
         f"samples with a margin      {len(values)} of {count}",
     ]
+    if frequencies:
+        lines += [f"σ of f at code 32 (%)      {spread_pct(frequencies):.2f}"]
     if values:
         lines += [
             f"least margin (codes)       {min(values):.2f}",
@@ -96,21 +106,40 @@ def write(path, corner, count, command, started, samples):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: benches/mismatch.py CORNER SAMPLES OUTPUT")
-    corner, count, output = argv[0], int(argv[1]), ROOT / argv[2]
-    out = ROOT / "build" / "mismatch" / corner
-    command = ["signoff", "sim", CONFIG, "osc", "--corner", corner, "--samples", str(count), "-j", str(CORES),
-               "--out", str(out.relative_to(ROOT))]
-    started = datetime.now(timezone.utc)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(result.stdout + result.stderr)
-    samples = collect(out, corner, count)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner")
+    parser.add_argument("samples", type=int)
+    parser.add_argument("output")
+    parser.add_argument("--seed", type=int, help="another draw of samples, as signoff sim --seed")
+    parser.add_argument("--taken-from", metavar="FOLDER",
+                        help="read the samples of a run already made, such as build/signoff/katro of a whole run")
+    parser.add_argument("--run", help="the command and time of that run, for the record")
+    args = parser.parse_args(argv)
+    corner, count, output = args.corner, args.samples, ROOT / args.output
+
+    if args.taken_from:
+        if not args.run:
+            parser.error("--taken-from needs --run to name the run")
+        out = ROOT / args.taken_from
+        samples = collect(out, corner, count)
+        command, started = args.run, None
+    else:
+        name = corner if args.seed is None else f"{corner}_seed{args.seed}"
+        out = ROOT / "build" / "mismatch" / name
+        command = ["signoff", "sim", CONFIG, "osc", "--corner", corner, "--samples", str(count), "-j", str(CORES),
+                   "--out", str(out.relative_to(ROOT))]
+        if args.seed is not None:
+            command += ["--seed", str(args.seed)]
+        started = datetime.now(timezone.utc)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "sim.log").write_text(result.stdout + result.stderr)
+        samples = collect(out, corner, count)
+        command = " ".join(command)
     if len(samples) != count:
-        print(f"{len(samples)} of {count} samples printed figures, see {out / 'sim.log'}", file=sys.stderr)
+        print(f"{len(samples)} of {count} samples printed figures in {out}", file=sys.stderr)
         return 1
-    write(output, corner, count, " ".join(command), started, samples)
+    write(output, corner, count, command, started, samples, args.seed)
     return 0
 
 

@@ -1,7 +1,7 @@
 # devices, one a line: name, kind, generator parameters, nets
 # mos nets are drain gate source body, mim nets top bottom, the resistor's nets its two ends
 set devices {
-    {xc           mim   {w 24.6 l 24.6}            {vcap vss}}
+    {xc           mim   {w 23.8 l 23.8}            {vcap vss}}
     {xr           res   {l 19.6 segments 23}       {src vss}}
     {xcf          mim   {w 10 l 10}                {vf vss}}
 

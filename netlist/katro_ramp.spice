@@ -1,7 +1,7 @@
 .subckt katro_ramp vdd vss ichg idis up upb vcap
 
 * timing capacitor
-xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ 1.21 pf, code 25 at tt on the extracted core, so ss needs about 46 and ff 6
+xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8 $ 1.13 pf: ss at 1.4 v, 0 c needs about code 46 on the extracted core, 17 codes from the end for mismatch, and ff code 4
 
 * charge steering
 * the on switch stays saturated over most of the ramp, so ichg sits at its

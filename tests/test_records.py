@@ -44,3 +44,10 @@ def test_mismatch_reads_a_sample_from_both_logs(tmp_path):
     assert samples[1] == {"power_uw": pytest.approx(42.3505), "oscillates": 1, "margin_codes": pytest.approx(-4.90224)}
     assert samples[2] == {"oscillates": 0}
     assert 3 not in samples
+
+
+def test_mismatch_spread_is_a_share_of_the_mean():
+    assert mismatch.spread_pct([0.9, 1.0, 1.1]) == pytest.approx(10.0)
+    assert mismatch.spread_pct([1.1, 0.9, 1.0]) == pytest.approx(10.0)
+    assert mismatch.spread_pct([2.0, 2.2]) == pytest.approx(0.1414214 / 2.1 * 100)
+    assert mismatch.spread_pct([1.0]) == 0.0

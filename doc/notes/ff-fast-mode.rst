@@ -159,3 +159,10 @@ by 1.4% and the margin spreads from −5.99 to 19.2 codes with 5 samples under 4
 samples 20 and 22 slow to 0.75 and 0.69 MHz. The longer clamp no longer tracks xnh, so this
 variant was rejected. Larger clamp devices on b at l 0.15, with xnh scaled to keep its ratio
 to xndb, are the next step, and they were not tried.
+
+Fix in the design
+-----------------
+
+The trigger now takes up and clk from ga, so the ramp turns only after the pair has
+switched (the note Pair steered before the ramp turns). With it all 30 ff samples of the
+clean bench give a clean clock at code 32. The clamp on b keeps its size.
