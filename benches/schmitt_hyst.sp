@@ -25,9 +25,10 @@ iib1 ib1 0 0.24u
 iib2 ib2 0 0.56u
 
 * v-to-i output: ix in uA is v(vx), 100 Mohm source resistance and the
-* capacitance of its common-gate drain. a slow triangle (0.055 nA/ns) from 0.05 to
-* 1.2 uA spans every point's thresholds
-vx vx 0 pwl(0 0.05 1u 0.05 21u 1.2 41u 0.05)
+* capacitance of its common-gate drain. a triangle from 0.05 to 1.2 uA spans every
+* point's thresholds. it rises at 0.0058 nA/ns, a tenth of the schmitt bench's rate,
+* since at that rate the trigger's own delay added about 5 nA to each threshold
+vx vx 0 pwl(0 0.05 1u 0.05 201u 1.2 401u 0.05)
 gix 0 ix vx 0 1u
 rix ix 0 100meg
 cix ix 0 10f
@@ -54,7 +55,7 @@ foreach name $names
   alterparam io_ua = $&io_k
   alterparam ii_ua = $&ii_k
   reset
-  tran 2n 41u 0 2n
+  tran 10n 401u 0 10n
   meas tran vsup find v(vdd) at=1u
   let half = vsup/2
   meas tran ixh find v(vx) when v(up)=$&half rise=1

@@ -36,23 +36,23 @@ The five blocks are hand-written SPICE subcircuits in netlist/, one a file, and 
 | core | katro_core | ramp, V-to-I and Schmitt trigger, drawn as one layout by layout/katro_core.tcl |
 | top | katro | bias, DAC and core |
 
-The trim law is T(code) = A/(64 + code) + B, where B is four loop delays less the lead that the capacitance on the V-to-I's source gives ix, 32 to 52 ns on the extracted core. C is sized so that the extracted core needs a code near 25 at tt, 46 at ss and 6 at ff. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.04 us, measures again and fits A and B to both measurements. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so. If the fitted law asks for another code, the procedure measures the code one step toward it. If it keeps the computed code, the procedure measures the neighbour on the far side of 1 MHz, one code lower when the computed code runs fast and one higher when it runs slow. Of the computed code and the one beside it, the code whose frequency lies nearer 1.000 MHz is kept. A part therefore takes at most three measurements, and two where code 32 is itself the computed code. No neighbour is measured at code 0 running fast, at code 63 running slow, or for a period that reads exactly 1 us.
+The trim law is T(code) = A/(64 + code) + B, where B is four loop delays less the lead that the capacitance on the V-to-I's source gives ix, 82 to 104 ns on the extracted core. C is sized for the mismatch margin at ss, whose corner (1.4 V, 0 C) needs a code near 46 on the extracted core, and at 1.8 V and 27 C the extracted core then needs code 22 at tt, 43 at ss and 3 at ff. The production trim in katro_trim/ measures the period at code 32, computes the code with the nominal B of 0.093 us, measures again and fits A and B to both measurements. Codes fewer than four apart keep the nominal B, since a fit over them is singular or nearly so. If the fitted law asks for another code, the procedure measures the code one step toward it. If it keeps the computed code, the procedure measures the neighbour on the far side of 1 MHz, one code lower when the computed code runs fast and one higher when it runs slow. Of the computed code and the one beside it, the code whose frequency lies nearer 1.000 MHz is kept. A part therefore takes at most three measurements, and two where code 32 is itself the computed code. No neighbour is measured at code 0 running fast, at code 63 running slow, or for a period that reads exactly 1 us.
 
-The trim bench on the extracted core measures these codes (`KATRO_WORKERS=3 signoff sim signoff/katro.toml trim --corner tt --samples 0 --out build/trimfix/tt`, and the same for ss and ff, 21:00 to 21:11 UTC on 2026-12-25, extracted core with the bias and the DAC as schematics, 1.8 V and 27 C). The kept codes and frequencies are those of the Results table.
+The trim bench on the extracted core measures these codes (`KATRO_WORKERS=1 signoff sim signoff/katro.toml trim --corner tt --samples 0 --out build/runs/trimC_tt`, and the same for ss and ff, 06:54 to 07:00 UTC on 2026-12-26, extracted core with the bias and the DAC as schematics, 1.8 V and 27 C).
 
 | Corner | Code 32 | Computed code | Code beside it | Kept |
 |---|---|---|---|---|
-| tt | 1.0786 MHz | 25, 1.0030 MHz | 24, 0.9920 MHz | 25 |
-| ss | 0.8759 MHz | 46, 0.9969 MHz | 47, 1.0055 MHz | 46 |
-| ff | 1.3638 MHz | 5, 0.9923 MHz | 6, 1.0063 MHz | 6 |
+| tt | 1.1032 MHz | 22, 0.9989 MHz | 23, 1.0094 MHz | 22 |
+| ss | 0.9042 MHz | 43, 0.9971 MHz | 44, 1.0055 MHz | 43 |
+| ff | 1.3771 MHz | 3, 0.9951 MHz | 4, 1.0088 MHz | 3 |
 
-At ff the fit asks for code 6, one step from the computed code 5. At tt and ss the fit keeps the computed code, and the neighbour across 1 MHz is measured.
+At every corner the fit keeps the computed code, which runs slow, and the code above it is measured.
 
 The core is drawn in Magic by one Tcl script, layout/katro_core.tcl, which places the kit's generated devices on a grid of rows and joins them with straight metal: a metal2 riser from every terminal to a metal3 track of its net in the channel above the row, and a metal4 spine near the net's risers where a net spans rows. Each device's parameters are one line of the table at the top of the script. `make layout` writes the cells into build/layout/, and every bench of signoff/katro.toml runs the core's extraction. The block benches of the ramp, the V-to-I and the Schmitt trigger use the wrapper subcircuits of netlist/katro_core_wires.spice, which load the blocks' inner nets with the capacitance that the extraction gives them, since LVS refuses ideal elements in the blocks themselves.
 
 | Part | Drawing |
 |---|---|
-| C | one cap_mim_m3_1, 24.6 um square, top plate on vcap |
+| C | one cap_mim_m3_1, 23.8 um square, top plate on vcap |
 | R | 23 res_high_po segments of 0.35 x 19.6 um side by side, a dummy tied to vss at each end |
 | xn | 8 fingers of 5 x 0.5 um in a deep n-well tied to vdd, its p-well tied to src |
 | fold mirror | ten PMOS units in one row, O O O O D D O O O O |
@@ -150,6 +150,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make split` | the period of the whole macro split into its terms at ss, at 1.4 and 1.8 V |
 | `make crossings` | every block bench at five crossings of process, passives, supply and temperature, into doc/crossings.rst |
 | `make mismatch-ff` | the osc bench with 30 mismatch samples at ff, into doc/mismatch_ff.rst |
+| `make mismatch-ss` | the record of the ss mismatch samples of a whole signoff run in this working tree, into doc/mismatch_ss.rst |
+| `make mismatch-ss-seed SEED=7` | the osc bench with 30 mismatch samples at ss from another draw of seeds, which CI never uses, into doc/mismatch_ss_seed7.rst |
 | `make plots` | the datasheet's plots into doc/plots/, simulated through signoff at tt (benches/plots.toml), with the frequency against code from the model's build/model/codes.csv, and fails while that file is missing |
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
@@ -162,12 +164,12 @@ A tester's script trims a part with `python3 -m katro_trim.tester`, which runs o
 
     $ python3 -m katro_trim.tester --periods 1000
     measure 32
-    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7
-    measure 25
-    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7 25=9.9697e-7
-    measure 24
-    $ python3 -m katro_trim.tester --periods 1000 32=9.2713e-7 25=9.9697e-7 24=1.0081e-6
-    trimmed 25 1003039.2
+    $ python3 -m katro_trim.tester --periods 1000 32=9.0647e-7
+    measure 22
+    $ python3 -m katro_trim.tester --periods 1000 32=9.0647e-7 22=1.00107e-6
+    measure 23
+    $ python3 -m katro_trim.tester --periods 1000 32=9.0647e-7 22=1.00107e-6 23=9.9067e-7
+    trimmed 22 998931.1
 
 The script reads the first word of the line and stops at any word other than measure.
 
@@ -188,7 +190,7 @@ The script reads the first word of the line and stops at any word other than mea
 
 A code may be given more than once, and the mean of its readings is used, as long as they differ by no more than the resolution. Bad input is a period that is not a positive finite number, a code that is not an integer from 0 to 63, readings of one code further apart than the resolution, an unknown argument, and a set of codes other than the ones the procedure asks for, such as a set without code 32.
 
-The counter must count over many periods. Over one period a reading comes in whole counts of 10 ns, and 0.99 us already reads 1.0101 MHz, outside the limit. On the 300 synthetic parts of tests/test_tester.py (a model of the trim law with per-code DAC step errors, not a simulation), every one of the 298 parts that a code can bring within the limit is reported trimmed when counted over 1000 periods, and ends within half a step of 1 MHz, allowing for the resolution of the reading (`python3 -m pytest -q tests`, 21:12 UTC on 2026-12-25). Counted over one period, 4 of the 298 are reported missed or unreachable, because their final code reads 0.99 us although it runs only 0.02 to 0.89% fast. The notes Trim choice by period and Trim kept without its neighbour describe the two ways in which the procedure used to end on the farther code.
+The counter must count over many periods. Over one period a reading comes in whole counts of 10 ns, and 0.99 us already reads 1.0101 MHz, outside the limit. On the 300 synthetic parts of tests/test_tester.py (a model of the trim law with per-code DAC step errors and the extracted core's B of 82 to 104 ns, spread 3.5 sigmas past the fast and slow corners, not a simulation), every one of the 291 parts that a code can bring within the limit is reported trimmed when counted over 1000 periods, and ends within half a step of 1 MHz, allowing for the resolution of the reading, and the other 9 are reported unreachable (`python3 -m pytest -q tests`, 06:50 UTC on 2026-12-26). Counted over one period, 5 of the 291 are reported missed or unreachable, because their final code reads 0.99 us although it runs only 0.52 to 0.84% fast or the fit is as coarse as the reading, and 5 of the 9 unreachable parts end at code 63 reading 1.01 us and are reported trimmed. Both stand as listed misses. The notes Trim choice by period and Trim kept without its neighbour describe the two ways in which the procedure used to end on the farther code.
 
 ## Layout of the repository
 
