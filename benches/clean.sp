@@ -35,7 +35,7 @@ rtrim5 trim5_source trim5 10k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n $&window_stop 0 5n
+tran 1n $&window_stop 0 10n
 * the window as vectors beside the waveform, so that the post reads it from one file
 let wstart = 0*time + $&window_start
 let wstop = 0*time + $&window_stop

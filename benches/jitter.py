@@ -29,7 +29,6 @@ NETLIST_FOLDER = Path(__file__).resolve().parent.parent / "netlist"
 VCAP = "v(xkatro.xcore.vcap)"
 COMPARATOR = "v(xkatro.xcore.ix)"
 UP = "v(xkatro.xcore.up)"
-CLAMP_CENTRE = "v(xkatro.xcore.xschmitt.vr)"
 SECOND_STAGE = "v(xkatro.xcore.xschmitt.c)"
 
 
@@ -157,7 +156,7 @@ wrdata spectrum.txt onoise_spectrum inoise_spectrum
 
 
 def schmitt_probe(netlist, probe):
-    """A Schmitt trigger net's name in the netlist: the extraction flattens xschmitt.vr to xschmitt_vr."""
+    """A Schmitt trigger net's name in the netlist: the extraction flattens xschmitt.c to xschmitt_c."""
     return probe if defines(netlist, "katro_schmitt") else probe.replace("xschmitt.", "xschmitt_")
 
 
@@ -167,7 +166,7 @@ def transient(folder, vdd, temp, header, netlist):
     The model bench takes its transistors' frequency from this run too, so that the two
     benches share one run at a corner (macro.shared_simulate).
     """
-    inner = {schmitt_probe(netlist, probe): probe for probe in (CLAMP_CENTRE, SECOND_STAGE)}
+    inner = {schmitt_probe(netlist, probe): probe for probe in (SECOND_STAGE,)}
     data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, UP, *inner),
                            window=macro.NEAR_MID)
     data = {inner.get(name, name): values for name, values in data.items()}
@@ -178,18 +177,18 @@ def transient(folder, vdd, temp, header, netlist):
 def period_split(data):
     """The split with a trip where the comparator node passes the level at which the trigger decides.
 
-    The trigger trips some 30 to 45 mV above the clamp centre, so the level is read
-    from the run itself, where the second stage passes mid-swing, and every trip must
-    come before its own edge of up.
+    The level is read from the run itself, where the second stage passes mid-swing,
+    and every trip must come before its own edge of up. The node is taken as it is:
+    the pair's gates draw their charge from vf, so the clamp centre dips by up to
+    85 mV after each switch, and the node less the centre crossed its level again.
     """
-    missing = [name for name in ("time", VCAP, COMPARATOR, UP, CLAMP_CENTRE, SECOND_STAGE) if name not in data]
+    missing = [name for name in ("time", VCAP, COMPARATOR, UP, SECOND_STAGE) if name not in data]
     if missing:
         raise split.SplitError(f"the macro run has no {', '.join(missing)}")
-    time, (vcap, comparator, centre, stage, up) = split.arrays(
-        data["time"], *(data[name] for name in (VCAP, COMPARATOR, CLAMP_CENTRE, SECOND_STAGE, UP)))
-    node = comparator - centre
-    level = split.trip_level(time, node, stage)
-    return split.split(time, vcap, node - level, start=time[0], switch=up)
+    time, (vcap, comparator, stage, up) = split.arrays(
+        data["time"], *(data[name] for name in (VCAP, COMPARATOR, SECOND_STAGE, UP)))
+    level = split.trip_level(time, comparator, stage)
+    return split.split(time, vcap, comparator - level, start=time[0], switch=up)
 
 
 def vcap_slope(data, vdd):

@@ -30,10 +30,16 @@ def printed(path):
     return found
 
 
-def collect(out, corner, count):
+def first_sample(seed=None):
+    """Number of the first sample folder: signoff numbers the draw of seed s from s·10000 + 1."""
+    return 1 if seed is None else seed * 10000 + 1
+
+
+def collect(out, corner, count, seed=None):
     """Figures of each sample from the deck's log and the post's log."""
     samples = {}
-    for index in range(1, count + 1):
+    first = first_sample(seed)
+    for index in range(first, first + count):
         folder = out / "spec" / "osc" / f"{corner}_sample_{index}"
         figures = printed(folder / "run.log")
         figures.update(printed(folder / "post.log"))
@@ -121,7 +127,7 @@ def main(argv):
         if not args.run:
             parser.error("--taken-from needs --run to name the run")
         out = ROOT / args.taken_from
-        samples = collect(out, corner, count)
+        samples = collect(out, corner, count, args.seed)
         command, started = args.run, None
     else:
         name = corner if args.seed is None else f"{corner}_seed{args.seed}"
@@ -134,7 +140,7 @@ def main(argv):
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         out.mkdir(parents=True, exist_ok=True)
         (out / "sim.log").write_text(result.stdout + result.stderr)
-        samples = collect(out, corner, count)
+        samples = collect(out, corner, count, args.seed)
         command = " ".join(command)
     if len(samples) != count:
         print(f"{len(samples)} of {count} samples printed figures in {out}", file=sys.stderr)

@@ -375,12 +375,18 @@ def chain_data(folder, vdd, stop):
     return data, switches
 
 
+# up switches only after the pair has steered I_o, whose kick moves ix, so the
+# threshold is read this long before up switches. vcap moves 0.2 mV on a slow pass
+# in that time
+BEFORE_SWITCH = 100e-9
+
+
 def static_thresholds(folder, vdd, stop, passes):
     """vcap, ix and the source voltage where the trigger first switches on each slow pass.
 
     On a slow pass the trigger can switch back and forth for a few tens of
     nanoseconds, as its own switching kicks ix, so each pass counts only its first
-    switch.
+    switch, and reads its figures BEFORE_SWITCH ahead of it.
     """
     data, switches = chain_data(folder, vdd, stop)
     found = {}
@@ -390,7 +396,10 @@ def static_thresholds(folder, vdd, stop, passes):
             raise ModelError(f"the trigger did not switch on the {edge} pass from {start * 1e6:.4g} us")
         if later[0] < start:
             raise ModelError(f"the trigger switched on the way to the {edge} pass at {start * 1e6:.4g} us")
-        found[edge] = [float(np.interp(later[0], data["time"], data[name])) for name in ("v(vcap)", "i(vix)", "v(isink)")]
+        moment = later[0] - BEFORE_SWITCH
+        if moment < start:
+            raise ModelError(f"the trigger switched within {BEFORE_SWITCH * 1e9:g} ns of the {edge} pass's start")
+        found[edge] = [float(np.interp(moment, data["time"], data[name])) for name in ("v(vcap)", "i(vix)", "v(isink)")]
     (vcap_high, ilow, vsrc_high), (vcap_low, ihigh, vsrc_low) = found["top"], found["bottom"]
     return {"ilow": ilow, "ihigh": ihigh, "vcap_low": vcap_low, "vcap_high": vcap_high,
             "vsrc_low": vsrc_low, "vsrc_high": vsrc_high}

@@ -44,8 +44,8 @@ vstop nstop 0 {window_stop}
 set wr_singlescale
 set wr_vecnames
 
-* largest step 5 ns, as in benches/macro.py
-tran 1n $&window_stop 0 5n
+* largest step 10 ns, as in benches/macro.py
+tran 1n $&window_stop 0 10n
 let supply_power = -i(vsupply)*v(supply)*1e6
 meas tran power_uw avg supply_power from=$&window_start to=$&window_stop
 wrdata osc_first.txt v(clk) v(ncode) v(nstart) v(nstop)
@@ -55,7 +55,7 @@ let first_code = v(ncode)[0]
 if first_code < 62.5
   alterparam code=63
   reset
-  tran 1n $&window_stop 0 5n
+  tran 1n $&window_stop 0 10n
   wrdata osc_second.txt v(clk) v(ncode) v(nstart) v(nstop)
 end
 .endc

@@ -22,8 +22,8 @@ rtrim4 vss trim4 10k
 .control
 set wr_singlescale
 set wr_vecnames
-* 45 us, STARTUP_STOP of benches/bench.py; largest step 5 ns, as in benches/macro.py
-tran 1n 45u 0 5n
+* 45 us, STARTUP_STOP of benches/bench.py; largest step 10 ns, as in benches/macro.py
+tran 1n 45u 0 10n
 wrdata startup.txt v(clk)
 .endc
 .end

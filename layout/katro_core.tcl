@@ -1,9 +1,9 @@
 # devices, one a line: name, kind, generator parameters, nets
 # mos nets are drain gate source body, mim nets top bottom, the resistor's nets its two ends
 set devices {
-    {xc           mim   {w 23.8 l 23.8}            {vcap vss}}
+    {xc           mim   {w 23.4 l 23.4}            {vcap vss}}
     {xr           res   {l 19.6 segments 23}       {src vss}}
-    {xcf          mim   {w 10 l 10}                {vf vss}}
+    {xcf          mim   {w 14 l 14}                {vf vss}}
 
     {xpo1         pfet  {w 8 l 4 nf 1}             {fold ifold vdd vdd}}
     {xpo2         pfet  {w 8 l 4 nf 1}             {fold ifold vdd vdd}}

@@ -1,7 +1,7 @@
 .subckt katro_ramp vdd vss ichg idis up upb vcap
 
 * timing capacitor
-xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8 $ 1.13 pf: ss at 1.4 v, 0 c needs about code 46 on the extracted core, 17 codes from the end for mismatch, and ff code 4
+xc vcap vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ 1.09 pf: ss at 1.4 v, 0 c needs about code 42 on the extracted core, 21 codes from the end for mismatch (σ about 5%), and ff at 1.8 v, 27 c code 1
 
 * charge steering
 * the on switch stays saturated over most of the ramp, so ichg sits at its

@@ -22,7 +22,7 @@ xpr vf ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xnfr vf vf vr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, vf at most 1.31 v (ss, 0 c)
 xndr vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xnda
 * the limited inverters draw their charge from vf, so vf is held by a mim cap
-xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the switching dip under 50 mV
+xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF: ga and gv draw their charge from vf, about 30 fF of gates and wires, and at 200 fF vf dipped 85 mV a switch
 
 * class ab clamp on ix
 xnfa vdd vf ix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half xnfr, 120 nA quiescent

@@ -59,8 +59,7 @@ def macro_run():
     from test_split import trigger
 
     time, vcap, node, stage, up, _ = trigger()
-    centre = np.full_like(time, 0.54)
-    return {"time": time, jitter.VCAP: vcap, jitter.COMPARATOR: node + centre, jitter.CLAMP_CENTRE: centre,
+    return {"time": time, jitter.VCAP: vcap, jitter.COMPARATOR: node + 0.54,
             jitter.SECOND_STAGE: stage, jitter.UP: 1.8 * up}
 
 
@@ -73,7 +72,7 @@ def test_period_split_of_a_macro_run():
     assert terms.loop_delay == pytest.approx((DELAY_TOP + DELAY_BOTTOM) / 2, abs=1e-9)
 
 
-@pytest.mark.parametrize("probe", [jitter.SECOND_STAGE, jitter.UP, jitter.CLAMP_CENTRE])
+@pytest.mark.parametrize("probe", [jitter.SECOND_STAGE, jitter.UP, jitter.COMPARATOR])
 def test_period_split_without_a_probe_fails(probe):
     data = macro_run()
     del data[probe]
@@ -104,4 +103,3 @@ def test_probes_take_the_flat_names_of_an_extracted_core(tmp_path):
     extracted.write_text(".subckt katro_core vdd vss\n.ends\n")
     assert jitter.schmitt_probe(schematic, jitter.SECOND_STAGE) == "v(xkatro.xcore.xschmitt.c)"
     assert jitter.schmitt_probe(extracted, jitter.SECOND_STAGE) == "v(xkatro.xcore.xschmitt_c)"
-    assert jitter.schmitt_probe(extracted, jitter.CLAMP_CENTRE) == "v(xkatro.xcore.xschmitt_vr)"

@@ -51,3 +51,14 @@ def test_mismatch_spread_is_a_share_of_the_mean():
     assert mismatch.spread_pct([1.1, 0.9, 1.0]) == pytest.approx(10.0)
     assert mismatch.spread_pct([2.0, 2.2]) == pytest.approx(0.1414214 / 2.1 * 100)
     assert mismatch.spread_pct([1.0]) == 0.0
+
+
+def test_mismatch_reads_the_samples_of_a_seed(tmp_path):
+    for index in (70001, 70002):
+        folder = tmp_path / "spec" / "osc" / f"ss_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"oscillates = 1\nf_mhz = {index / 1e5}\n")
+    assert mismatch.collect(tmp_path, "ss", 2) == {}
+    samples = mismatch.collect(tmp_path, "ss", 2, seed=7)
+    assert sorted(samples) == [70001, 70002]
+    assert samples[70002]["f_mhz"] == pytest.approx(0.70002)

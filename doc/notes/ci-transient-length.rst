@@ -58,20 +58,22 @@ ff     63   macro deck, 1.98 V, 70 C, 5 ns step     12 to 25 us 581.097 ns    os
 Every short window oscillates and lies within 0.015% of the long one, against
 the 0.05% that the trim needs. The macro window does not hold six periods at
 code 0 at ss, 1.4 V, 0 C, which no macro run of CI measures. The osc runs are
-signoff sim of osc at ss (2026-12-27, build/meas, not kept); the macro decks
+signoff sim of osc at ss (2026-12-26, build/meas, not kept); the macro decks
 are benches.macro's deck at 25 us on the extracted core of this commit with the
 corner's header.
 
 Other waste
 -----------
 
-- Step: a largest step of 5 ns in place of 2 ns, for every whole-macro
-  transient (macro.STEP_NS, osc.sp, core.sp, startup.sp). At tt, code 32, 12 us:
-  59 CPU-s at 2 ns, 41 at 5 ns (−30%), 35 at 10 ns (−41%); the period over the
-  same window moves by +0.017% at 5 ns and +0.026% at 10 ns. The clock's edges
-  set the step near them, so the step bound costs only in the ramps. 10 ns was
-  not taken, since with the window's 0.015% it would leave little of the 0.05%.
-  Window and step together, end to end through the benches: osc at ss, code 32,
+- Step: a largest step of 10 ns in place of 2 ns, for every whole-macro
+  transient (macro.STEP_NS, osc.sp, core.sp, clean.sp, startup.sp). At tt, code
+  32, 12 us: 59 CPU-s at 2 ns, 41 at 5 ns (−30%), 35 at 10 ns (−41%); the period
+  over the same window moves by +0.017% at 5 ns and +0.026% at 10 ns. The clock's
+  edges set the step near them, so the step bound costs only in the ramps. 5 ns
+  was taken first, and the clean-clone .ci/run of commit d05afbf then took 166
+  CPU-minutes with the clean bench's 30 ff samples in it, so 10 ns was taken as
+  well, which with the window's 0.015% still leaves 0.009% of the 0.05% that the
+  trim needs. Window and 5 ns step together, end to end through the benches: osc at ss, code 32,
   0.86345 MHz before and 0.86319 MHz after (−0.030%), its code 63 1.1164 and
   1.1168 MHz (+0.036%), margin 14.445 and 14.448 codes; trim at tt, code 32
   1.0786 and 1.0784 MHz (−0.02%), code 25 kept, 1.0030 and 1.0027 MHz (−0.03%).

@@ -29,6 +29,19 @@ edge and no pulse shorter than 46.5% of the ramp's period. The trigger before th
 gave 27 of 30 in the same bench, with second edges 70 to 87 ns after each real one on
 samples 16, 17 and 20.
 
+The charge on vf
+----------------
+
+ga and gv swing from 0 to vf, so every switch draws the charge of their gates and
+wires, about 30 fF with the up and clk inverters on ga, from vf. At 200 fF vf dipped by
+up to 85 mV after each switch and took about 125 ns to recover through its 0.24 uA
+source. In the clean-clone .ci/run of commit d05afbf, ff sample 28 of the clean bench
+then held vcap at the rail from 2 to 6.5 us and cycled over 0.93 to 1.98 V after it,
+and the period split read the dip of the clamp centre as extra trips. xcf is now 14 um
+square, 400 fF, and all 30 ff samples give a clean clock again (``signoff sim
+signoff/katro.toml clean --corner ff --samples 30 -j 2``, 07:54 to 08:03 on
+2026-12-26). The split now reads the comparator node alone.
+
 Tried and not kept
 ------------------
 
