@@ -227,6 +227,8 @@ After the model and the datasheet, the design was measured on the extracted core
 plan was made to set the period by R·C and unit ratios alone. That plan was read once
 more against the netlists, the notes and the measured figures. The cases below are the
 measurements on the extracted core at tt, code 32, and that read's hand calculations.
+The status column gives the clean-clone .ci/run of commit 01972a7 (2026-12-26) unless it
+names another run.
 The findings on the bias level and temperature (U1, U2, V1, V2) and on power-down (V4,
 V5) belong to later steps and are not listed here.
 
@@ -253,8 +255,9 @@ V5) belong to later steps and are not listed here.
        meant to set the thresholds by ratios were tried and not kept (the note
        Thresholds set by unit ratios).
      - ff_clean, mismatch_trim_margin, hysteresis_ratio
-     - ff_clean: 30 of 30 clean; the thresholds still sit about 0.12 uA above I_I and
-       I_I + I_o, listed
+     - ff_clean: 30 of 30 clean; mismatch_trim_margin 8.21 to 30.5 codes on CI's
+       draw; hysteresis_ratio 0.62%; the thresholds still sit about 0.12 uA above I_I
+       and I_I + I_o, listed
    * - U4
      - The delay follows the supply: the inverters tripped at vdd/2 and the pair's
        gates at vf/2, and at tt B grew from 40 ns at 1.85 V to 59 ns at 1.4 V.
@@ -262,16 +265,19 @@ V5) belong to later steps and are not listed here.
      - n1 now drives only the inverter on vf for gv, up and clk follow ga, and the
        slow edge of n1 that decided the ramp's turn is gone.
      - drift, pushing
-     - drift met at every corner (3.23 to 3.41% in signoff sim runs); pushing 1.26
-       to 2.36 %/V against the plan's 1 %/V, listed
+     - drift 3.15% at tt and ss and 4.49% at ff, where the trim leaves code 1 slow
+       (3.23 to 3.41% at every corner with the earlier capacitor); pushing 1.42 to
+       2.82 %/V against the plan's 1 %/V, listed
    * - U5
      - The range sits off centre: ff needs code 6 against a σ of about 5 codes.
      - costs margin
-     - The capacitor was kept. With the longer loop delay the codes are 28 at tt, 51
-       at ss and 8 at ff; the plan's window (ss at most 52, ff at least 10) needs a
-       spread of (64 + 52)/(64 + 10) = 1.57, against 1.60 measured.
+     - The plan's window (ss at most 52, ff at least 10) needs a spread of
+       (64 + 52)/(64 + 10) = 1.57, against 1.60 measured with the longer loop delay,
+       and σ of about 5% at ss asks for the ss corner about 21 codes from the end.
+       The capacitor was made smaller for that margin: codes 20 (tt), 40 (ss) and 1
+       (ff) at 1.8 V, 27 C.
      - trim_every_corner, mismatch_trim_margin
-     - ss met, ff listed
+     - ss met, ff listed (range_centre_ff)
    * - V3
      - A plainly high-impedance comparator node cannot meet 25 ns: at ss ix slews about
        1.25 nA/ns into 24 fF, so 20 mV takes about 28 ns and a ±60 mV dead band about
@@ -281,4 +287,4 @@ V5) belong to later steps and are not listed here.
        trip was tried and gave 32 to 55 ns in the trigger alone, so the clamped node
        was kept (the note Thresholds set by unit ratios).
      - loop_delay
-     - missed: 28.5 to 42.8 ns with the extracted wire loads, listed
+     - missed: 29.7 to 41.0 ns with the extracted wire loads, listed
