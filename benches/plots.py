@@ -26,7 +26,7 @@ LAYOUT = ROOT / "build" / "layout" / "katro_core.mag"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-CODE = 22
+CODE = 20
 SUPPLIES = (1.4, 1.8, 1.98)
 TEMPERATURES = tuple(range(0, 71, 10))
 SPLIT_SUPPLIES = (1.4, 1.55, 1.7, 1.85, 1.98)
