@@ -16,7 +16,8 @@ corner and on every sample, whatever the trip points of the gates before it. ga 
 from 0 to vf, so the pfets of the two inverters are 0.42 x 0.5 um: with ga at vf and vdd
 at 1.98 V they must lose to the nfet. xiga, which now also drives these two inverters,
 is twice the minimum size, which took the loop delay at tt from 33.0 to 38.2 ns down to
-31.9 to 36.6 ns in the schmitt_delay bench with the extracted wire loads. n2 and its
+31.9 to 36.6 ns in the schmitt_delay bench with the extracted wire loads (signoff sim
+schmitt_delay at tt, 06:28 and 06:30 on 2026-12-26). n2 and its
 inverter are gone.
 
 Results

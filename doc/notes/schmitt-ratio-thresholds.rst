@@ -21,7 +21,8 @@ ib1 and ib2. Thresholds come from a slow triangle of ix (0.055 nA/ns) and the de
 from two fast ones (1.28 nA/ns), as in the schmitt_delay bench. The figures are from
 the schematic at tt, 1.8 V, 27 C, run with ngspice between 05:40 and 06:10 on
 2026-12-26. The committed trigger gives 18 and 22 ns in the same deck; the
-schmitt_delay bench with the extracted wire loads gives 32 to 37 ns at tt.
+schmitt_delay bench with the extracted wire loads gives 32 to 37 ns at tt in the
+clean-clone .ci/run of commit 01972a7.
 
 Attempts
 --------

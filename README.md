@@ -73,7 +73,7 @@ The model bench (`model`, benches/model.py) fits every parameter at the corner f
 | V-to-I into the trigger, vcap in slow passes through each threshold | I_low and I_high, and vcap and the source voltage at each, which give R, the sink, V_0 and n·Ut |
 | V-to-I into the trigger, with the ramp on ideal sources of its currents | the lag of ix and the trigger's delay at each edge, at the loop's own slopes |
 
-The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63, takes the whole macro's frequency at code 32 from the jitter bench's run through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt, where every simulated part lands within 1%, and 300 at each of ss and ff, where 24 and 77 miss (listed in signoff/pending).
+The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63, takes the whole macro's frequency at code 32 from the jitter bench's run through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt and 300 at each of ss and ff, of which 992, 277 and 197 land within 1% (08:37 to 08:51 on 2026-12-26, listed in signoff/pending; at ff 97 parts end at an end code).
 
 Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
@@ -124,11 +124,11 @@ The project's own rows in the same run:
 
 The three planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup, I_o typed as 48 units in the DAC fails model_trim_code at ff, and R's segments drawn 9.8 um long in the layout script fail trim_typical on the extracted core. The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.65% at tt, 3.23% at ss and 3.87% at ff. At ff the trim leaves code 1 running 0.64% slow, and the drift row misses there. The frequency falls by about 4% from 0 to 70 C at every corner, which is the next step of the design.
 
-The mismatch rows ran on a second draw too, with seed 7, which CI never uses (doc/mismatch_ss_seed7.rst), beside CI's own draw (doc/mismatch_ss.rst). The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
+The mismatch rows ran on a second draw too, with seed 7, which CI never uses (doc/mismatch_ss_seed7.rst, 08:43 to 08:55), beside CI's own draw (doc/mismatch_ss.rst). On it all 30 samples oscillate, and one of them lies −3.69 codes from the end against the locked row's 4, with σ of the mid-code frequency 8.3% (6.8% on CI's draw). That spread stands in signoff/pending. The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
 
 ### Drawn core
 
-The whole `signoff run signoff/katro_core.toml` of the same CI run ended in SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, and core_duty, the duty cycle of the drawn core at mid code with the bias and DAC schematics as its sources, reads 49.8 to 50.1% at tt, ss and ff. The core measures 11,674 um². netlist/gen_katro_core_wires.py writes the extraction's capacitors into netlist/katro_core_wires.spice for the block benches (`make wires`), each coupling between the two nets that it joins, and signoff compares the committed file with a fresh copy in every run. The largest loads are vcap to ground (57.9 fF, most of it between the plates of the timing capacitor beside its model), ifold to vdd (39.4 fF), vf to ground (33.3 fF, most of it the plates of xcf), up to ground (18.9 fF), ifold to fold (18.3 fF) and ix to ground (13.2 fF). The note Wire loads counted to ground gives the reasons.
+The whole `signoff run signoff/katro_core.toml` of the same CI run ended in SIGNOFF PASS: DRC (Magic and KLayout), LVS and extraction pass, and core_duty, the duty cycle of the drawn core at mid code with the bias and DAC schematics as its sources, reads 49.8 to 50.1% at tt, ss and ff. The core measures 89.1 x 131.1 um (11,674 um²). netlist/gen_katro_core_wires.py writes the extraction's capacitors into netlist/katro_core_wires.spice for the block benches (`make wires`), each coupling between the two nets that it joins, and signoff compares the committed file with a fresh copy in every run. The largest loads are vcap to ground (57.9 fF, most of it between the plates of the timing capacitor beside its model), ifold to vdd (39.4 fF), vf to ground (33.3 fF, most of it the plates of xcf), up to ground (18.9 fF), ifold to fold (18.3 fF) and ix to ground (13.2 fF). The note Wire loads counted to ground gives the reasons.
 
 Figures of the schematic against the extraction, at tt and code 32 (osc bench):
 
