@@ -112,7 +112,7 @@ def corner_vdd():
 
 
 def osc_window(data, path):
-    """The measurement window that benches/osc.sp writes beside its waveform."""
+    """The measurement window that benches/osc.sp, core.sp and clean.sp write beside their waveforms."""
     try:
         start, stop = float(data["v(nstart)"][0]), float(data["v(nstop)"][0])
     except KeyError:
@@ -269,14 +269,11 @@ def clean_clock(time, clk, vcap, vdd, start, stop):
 def clean_post():
     path = work_folder() / "clean.txt"
     data = waveform.load(path)
+    start, stop = osc_window(data, path)
     try:
-        start, stop, vcap = float(data["wstart"][0]), float(data["wstop"][0]), data[CLEAN_VCAP]
-        clk = data["v(clk)"]
+        clk, vcap = data["v(clk)"], data[CLEAN_VCAP]
     except KeyError as missing:
         raise waveform.WaveformError(f"{path}: no column {missing}") from None
-    if not 0 <= start < stop:
-        raise waveform.WaveformError(f"{path}: window {start:.6g} to {stop:.6g} s is empty")
-    waveform.require_end(data["time"], stop, path)
     result = clean_clock(data["time"], clk, vcap, corner_vdd(), start, stop)
     figure("clean", 1 if result.clean else 0)
     figure("ramp_cycles", result.ramp_cycles)

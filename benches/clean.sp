@@ -27,18 +27,18 @@ rtrim5 trim5_source trim5 10k
 * window after the bias start-up (3 to 4.5 us): nine periods at 1.3 MHz, so that
 * vcap makes eight whole cycles between its first and last rise through mid level
 .param window_start=4.5u window_stop=11.5u
-.csparam window_start={window_start}
 .csparam window_stop={window_stop}
 
+* the window as voltages, so that the waveform file records it as in the osc bench
+vstart nstart 0 {window_start}
+vstop nstop 0 {window_stop}
+
 * only clk and the core's vcap, which the extraction labels in its top cell
-.save v(clk) v(xkatro.xcore.vcap)
+.save v(clk) v(xkatro.xcore.vcap) v(nstart) v(nstop)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n $&window_stop 0 10n
-* the window as vectors beside the waveform, so that the post reads it from one file
-let wstart = 0*time + $&window_start
-let wstop = 0*time + $&window_stop
-wrdata clean.txt v(clk) v(xkatro.xcore.vcap) wstart wstop
+wrdata clean.txt v(clk) v(xkatro.xcore.vcap) v(nstart) v(nstop)
 .endc
 .end

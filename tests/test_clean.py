@@ -91,7 +91,7 @@ def test_clock_in_any_phase_to_vcap_is_clean(phase):
 
 def write_run(folder, time, clk, vcap):
     columns = {"v(clk)": clk, bench.CLEAN_VCAP: vcap,
-               "wstart": np.full_like(time, START), "wstop": np.full_like(time, STOP)}
+               "v(nstart)": np.full_like(time, START), "v(nstop)": np.full_like(time, STOP)}
     return write_wrdata(folder / "clean.txt", time, **columns)
 
 
@@ -162,6 +162,6 @@ def test_garbled_run_fails(tmp_path, monkeypatch, capsys):
 def test_missing_run_and_missing_vcap_fail(tmp_path, monkeypatch):
     assert run_post(tmp_path, monkeypatch) == 1
     time, clk, _ = oscillator()
-    write_wrdata(tmp_path / "clean.txt", time, **{"v(clk)": clk, "wstart": np.full_like(time, START),
-                                                  "wstop": np.full_like(time, STOP)})
+    write_wrdata(tmp_path / "clean.txt", time, **{"v(clk)": clk, "v(nstart)": np.full_like(time, START),
+                                                  "v(nstop)": np.full_like(time, STOP)})
     assert run_post(tmp_path, monkeypatch) == 1
