@@ -161,7 +161,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
-`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 15.9 minutes on 8 cores on the clean clone of commit 01972a7 (08:20 to 08:36 on 2026-12-26, nothing else running), and 112 CPU-minutes (user 110.3 and sys 1.9 minutes of `time bash .ci/run`), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores. A last clean-clone run on commit af8d747 (08:56 to 09:12), after which only documents changed, gave the same figures in 15.9 minutes and 110.6 CPU-minutes (user 108.9, sys 1.7). The run on commit 69e9bd5 took 209 CPU-minutes. The whole-macro transients now settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI), equal decks on equal netlists run once and are shared between benches (build/macro_runs), and the I_o count fault reruns the model bench at ff alone. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 15.9 minutes on 8 cores on the clean clone of commit 01972a7 (08:20 to 08:36 on 2026-12-26, nothing else running), and 112 CPU-minutes (user 110.3 and sys 1.9 minutes of `time bash .ci/run`), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores. Clean-clone runs on commit af8d747 (08:56 to 09:12, 110.6 CPU-minutes) and on commit 3d0179b (09:16 to 09:32, 16.5 minutes, 115.1 CPU-minutes, user 113.3 and sys 1.8), after which only documents changed, gave the same verdicts and the same row figures. The run on commit 69e9bd5 took 209 CPU-minutes. The whole-macro transients now settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI), equal decks on equal netlists run once and are shared between benches (build/macro_runs), and the I_o count fault reruns the model bench at ff alone. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Trim on the tester
 
