@@ -17,9 +17,12 @@ DRIFT_VDD = (1.4, 1.8, 1.98)
 DRIFT_TEMP = (0.0, 27.0, 70.0)
 SPLIT_VDD = (1.4, 1.8)
 STARTUP_RAMP = 10e-6
-STARTUP_STOP = 45e-6
+SETTLE_AFTER = 28e-6
 STARTUP_LOW_VDD = 1.4
 SETTLE_BAND = 0.02
+SETTLE_LAST = 5
+BROWNOUT_RUNNING_SPAN = 2e-6
+BROWNOUT_RUNNING_EDGES = 2
 CLEAN_VCAP = "v(xkatro.xcore.vcap)"
 CLEAN_HYSTERESIS = 0.1
 CLEAN_LEAST_SWING = 0.05
@@ -111,12 +114,12 @@ def corner_vdd():
         raise SystemExit("SIGNOFF_VDD is not set to a number") from None
 
 
-def osc_window(data, path):
-    """The measurement window that benches/osc.sp, core.sp and clean.sp write beside their waveforms."""
+def osc_window(data, path, columns=("v(nstart)", "v(nstop)")):
+    """A measurement window that benches/osc.sp, core.sp and clean.sp write beside their waveforms."""
     try:
-        start, stop = float(data["v(nstart)"][0]), float(data["v(nstop)"][0])
+        start, stop = float(data[columns[0]][0]), float(data[columns[1]][0])
     except KeyError:
-        raise waveform.WaveformError(f"{path}: no window columns v(nstart) and v(nstop)") from None
+        raise waveform.WaveformError(f"{path}: no window columns {columns[0]} and {columns[1]}") from None
     if not 0 <= start < stop:
         raise waveform.WaveformError(f"{path}: window {start:.6g} to {stop:.6g} s is empty")
     waveform.require_end(data["time"], stop, path)
@@ -130,19 +133,27 @@ def windowed_clock(path, vdd):
     return data, period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
 
 
-def osc_post():
-    folder = work_folder()
-    vdd = corner_vdd()
-    runs = []
-    for name in ("osc_first.txt", "osc_second.txt"):
-        path = folder / name
-        if name == "osc_second.txt" and not path.exists():
-            continue
-        data, clock = windowed_clock(path, vdd)
-        code = int(round(float(np.median(data["v(ncode)"]))))
-        runs.append((code, clock))
+def window_code(data, path, column):
+    try:
+        return int(round(float(np.median(data[column]))))
+    except KeyError:
+        raise waveform.WaveformError(f"{path}: no code column {column}") from None
 
-    code, clock = runs[0]
+
+def osc_post():
+    """The clock at the run's code and, at mid code, at code 63 after the pins switch."""
+    path = work_folder() / "osc.txt"
+    vdd = corner_vdd()
+    data, clock = windowed_clock(path, vdd)
+    code = window_code(data, path, "v(ncode)")
+    runs = [(code, clock)]
+    if code == law.MID_CODE:
+        start, stop = osc_window(data, path, ("v(nsecond_start)", "v(nsecond_stop)"))
+        if start < osc_window(data, path)[1]:
+            raise waveform.WaveformError(f"{path}: the second window starts inside the first")
+        second = period.measure(data["time"], data["v(clk)"], vdd, start=start, stop=stop)
+        runs.append((window_code(data, path, "v(nsecond_code)"), second))
+
     figure("oscillates", 1 if all(run.oscillates for _, run in runs) else 0)
     if not clock.oscillates:
         return
@@ -165,7 +176,7 @@ def core_post():
     figure("duty_pct", clock.duty * 100)
 
 
-def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=5):
+def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=SETTLE_LAST):
     """Time after t0 from which every period lies within band of the final frequency."""
     rises = period.crossings(time, value, vdd / 2, "rise")
     rises = rises[rises > t0]
@@ -179,10 +190,43 @@ def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=5):
     return rises[first] - t0, final
 
 
+def running_before(time, value, vdd, fall, span=BROWNOUT_RUNNING_SPAN, least=BROWNOUT_RUNNING_EDGES):
+    """Whether the clock gave at least `least` rising edges in the `span` seconds before fall."""
+    rises = period.crossings(time, value, vdd / 2, "rise")
+    return int(np.count_nonzero((rises > fall - span) & (rises <= fall))) >= least
+
+
+def brownout_post():
+    """Settling after a supply dip, from a macro that ran before it."""
+    vdd = corner_vdd()
+    path = work_folder() / "brownout.txt"
+    data = waveform.load(path)
+    try:
+        fall, back = float(data["v(nfall)"][0]), float(data["v(nback)"][0])
+    except KeyError:
+        raise waveform.WaveformError(f"{path}: no columns v(nfall) and v(nback)") from None
+    if not 0 < fall < back:
+        raise waveform.WaveformError(f"{path}: dip at {fall:.6g} s and return at {back:.6g} s are out of order")
+    waveform.require_end(data["time"], back + SETTLE_AFTER, path)
+    if not running_before(data["time"], data["v(clk)"], vdd, fall):
+        raise period.MeasurementError(f"{path}: the clock did not run before the dip at {fall:.6g} s")
+    rises = period.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    edges = int(np.count_nonzero(rises > back))
+    figure("edges_after", edges)
+    if edges < SETTLE_LAST + 2:
+        # a clock that has not come back has not settled by the end of the run, so the run's
+        # length after the return stands as a lower bound, which fails the row
+        figure("settle_us", (data["time"][-1] - back) * 1e6)
+        return
+    settle, final = settle_time(data["time"], data["v(clk)"], vdd, back)
+    figure("settle_us", settle * 1e6)
+    figure("f_final_mhz", final / 1e6)
+
+
 def startup_post():
     vdd = corner_vdd()
-    data = waveform.load(work_folder() / "startup.txt", stop=STARTUP_STOP)
     t0 = STARTUP_RAMP * STARTUP_LOW_VDD / vdd
+    data = waveform.load(work_folder() / "startup.txt", stop=t0 + SETTLE_AFTER)
     settle, final = settle_time(data["time"], data["v(clk)"], vdd, t0)
     figure("settle_us", settle * 1e6)
     figure("f_final_mhz", final / 1e6)
@@ -325,6 +369,7 @@ def split_bench():
 
 
 BENCHES = {"trim": trim_bench, "jitter": jitter_bench, "drift": drift_bench, "osc": osc_post, "core": core_post, "startup": startup_post,
+           "brownout": brownout_post,
            "clean": clean_post,
            "split": split_bench, "model": model.bench}
 

@@ -43,7 +43,8 @@ elib2 ib2 0 vdd 0 {0.6/vdd}
 .save i(vmref) i(vmchg) i(vbsup)
 
 .control
-tran 1n 30u 0 2n uic
+option klu
+tran 1n 30u 0 10n uic
 
 * t0 from the ramp equation, not from a crossing
 let t0 = ramp*1.4/vfinal

@@ -38,6 +38,7 @@ vstop nstop 0 {window_stop}
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 1n $&window_stop 0 10n
 wrdata clean.txt v(clk) v(xkatro.xcore.vcap) v(nstart) v(nstop)
 .endc

@@ -41,6 +41,7 @@ vstop nstop 0 {window_stop}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 * largest step 10 ns, as in benches/macro.py
 tran 1n $&window_stop 0 10n
 wrdata core.txt v(clk) v(nstart) v(nstop)

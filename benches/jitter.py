@@ -161,11 +161,7 @@ def schmitt_probe(netlist, probe):
 
 
 def transient(folder, vdd, temp, header, netlist):
-    """The macro at code 32 with vcap, up and the trigger's nets, over its measurement window.
-
-    The model bench takes its transistors' frequency from this run too, so that the two
-    benches share one run at a corner (macro.shared_simulate).
-    """
+    """The macro at code 32 with vcap, up and the trigger's nets, over its measurement window."""
     inner = {schmitt_probe(netlist, probe): probe for probe in (SECOND_STAGE,)}
     data = macro.waveforms(CODE, vdd, temp, folder, header, netlist, probes=(VCAP, COMPARATOR, UP, *inner),
                            window=macro.NEAR_MID)

@@ -1,10 +1,7 @@
 """Transient runs of the whole macro in ngspice, for the command benches."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,7 +15,6 @@ RAMP_US = 2.0
 LOAD_FF = 20.0
 TRIM_OHMS = 10e3
 SUPPLY_OHMS = 10.0
-RUN_SECONDS = 1800
 MOST_WORKERS = 8
 
 SPICEINIT = """set num_threads=1
@@ -42,6 +38,9 @@ class SimulationError(RuntimeError):
 # period.measure takes the last five of them.
 SETTLE_US = 11.0
 PERIODS = 6
+# every whole-macro transient solves with klu, which takes about a quarter less cpu than
+# sparse and moves the period by 0.004% at tt. the .noise decks keep sparse, since klu
+# breaks .noise.
 # largest time step: 10 ns moves the period by 0.026% from the 2 ns that the runs
 # took before (5 ns by 0.017%), at less CPU, since the clock's edges set the step near them
 STEP_NS = 10
@@ -109,6 +108,7 @@ cload clk 0 {LOAD_FF:g}f
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 1n {window.stop_us:g}u 0 {STEP_NS:g}n
 wrdata clk.txt {vectors}
 .endc
@@ -122,13 +122,8 @@ def simulate(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"],
-            cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder / name}: ngspice ran past {RUN_SECONDS} s") from None
+    result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"],
+                            cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or ERROR.search(text):
@@ -140,45 +135,11 @@ def window_start(window=ANY_CODE):
     return window.start
 
 
-# runs of equal decks on equal netlists are made once and shared, so that the drift
-# bench takes the trim bench's search and the model bench the jitter bench's run
-SHARED_RUNS = ROOT / "build" / "macro_runs"
-SHARED_FILES = ("run.sp", "run.log", "clk.txt")
-
-
-def digest(text):
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def shared_simulate(text, folder, header, netlist):
-    """simulate(text, folder, "run"), made once for every equal deck on equal files.
-
-    The key is the deck with the header's and the netlist's paths replaced by their
-    contents' digests. A run in progress holds its lock, so a second bench waits for it
-    and copies its files instead of running it again.
-    """
-    key = text
-    for path in (header, netlist):
-        key = key.replace(str(path), digest(Path(path).read_text(errors="replace")))
-    place = SHARED_RUNS / digest(SPICEINIT + key)
-    place.mkdir(parents=True, exist_ok=True)
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (place / "done").exists():
-            simulate(text, place, "run")
-            (place / "done").write_text(f"{folder}\n")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in SHARED_FILES:
-        shutil.copyfile(place / name, folder / name)
-    (folder / "shared_from.txt").write_text(f"{place}\n")
-
-
 def waveforms(code, vdd, temp, folder, header=None, netlist=None, probes=(), window=ANY_CODE):
     """Simulate the macro and return v(clk) and the probes over the whole run."""
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
-    shared_simulate(deck(code, vdd, temp, header, netlist, probes, window), folder, header, netlist)
+    simulate(deck(code, vdd, temp, header, netlist, probes, window), folder, "run")
     return waveform.load(Path(folder) / "clk.txt", stop=window.stop_us * 1e-6)
 
 

@@ -15,7 +15,7 @@ import numpy as np
 from katro_trim import law, period, procedure, waveform
 from model import fit
 
-from . import jitter, macro
+from . import macro
 from .jitter import defines
 
 CODE = law.MID_CODE
@@ -33,6 +33,10 @@ FINE_SPAN = 15e-3
 # vcap's slope on the way to a slow pass, slow enough that ix's lag or lead there
 # stays well inside FINE_SPAN
 HOP_SLOPE = 0.2 / 1e-6
+# largest steps: the loop's edges are timed at 2 ns, while in a slow pass vcap moves
+# 0.02 mV and the coarse ix 1 nA in 10 ns
+EDGE_STEP = 2e-9
+SLOW_STEP = 10e-9
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -165,6 +169,7 @@ vib2 vdd ib2 0
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 10n {VTOI_SETTLE + duration:g} 0 20n
 wrdata transfer.txt v(vcap) i(vix) v(isink)
 .endc
@@ -191,7 +196,7 @@ def at_current(vcap, ix, vsrc, target):
 
 # schmitt trigger
 
-def schmitt_deck(vdd, temp, header, netlist, source, stop, vcap_hold, title):
+def schmitt_deck(vdd, temp, header, netlist, source, stop, vcap_hold, title, step=SLOW_STEP):
     """The trigger driven by an ideal ix source (1 uA per volt of vx), loaded by the ramp's switches."""
     return head(title, vdd, temp, header, netlist) + f"""
 xs vdd vss ix io ii ib1 ib2 up upb clk katro_schmitt_wired
@@ -213,7 +218,8 @@ visink vdd isink 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:.9g} 0 2n
+option klu
+tran 1n {stop:.9g} 0 {step:g}
 wrdata trigger.txt v(vx) v(up)
 .endc
 .end
@@ -285,6 +291,7 @@ vib2 vdd ib2 0
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 1n {8 * half:g} 0 2n
 wrdata ramp.txt v(vcap) i(vmchg) i(vmdis) v(up)
 .endc
@@ -313,7 +320,7 @@ def ramp_figures(folder, vdd):
 
 # v-to-i into the trigger
 
-def chain_deck(vdd, temp, header, netlist, title, drive, stop, start=0.0):
+def chain_deck(vdd, temp, header, netlist, title, drive, stop, start=0.0, step=EDGE_STEP):
     """The V-to-I driving the trigger through an ammeter.
 
     drive holds the lines that set vcap and load up and upb with the ramp.
@@ -330,7 +337,8 @@ cclk clk vss 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop:.9g} {start:.9g} 2n
+option klu
+tran 1n {stop:.9g} {start:.9g} {step:g}
 wrdata chain.txt v(vcap) i(vix) v(isink) v(up)
 .endc
 .end
@@ -560,9 +568,7 @@ def measure(folder, vdd, temp, header, netlist):
     figures = {}
 
     def transistors():
-        # the jitter bench's run at the corner, which the two benches share
-        data = jitter.transient(folder / "macro", vdd, temp, header, netlist)
-        clock = period.measure(data["time"], data["v(clk)"], vdd, start=data["time"][0])
+        clock = macro.run(CODE, vdd, temp, folder / "macro", header, netlist, window=macro.NEAR_MID)
         if not clock.oscillates:
             raise ModelError(f"the macro does not oscillate at code {CODE}")
         return clock.frequency
@@ -598,7 +604,7 @@ def measure(folder, vdd, temp, header, netlist):
         # the ramp loads up and upb with its vcap on the driven node, whose source takes its current
         source = (f"vcap vcap vss pwl({' '.join(f'{time:.9g} {value:.6g}' for time, value in points)})\n"
                   "xr vdd vss ichg idis up upb vcap katro_ramp_wired")
-        text = chain_deck(vdd, temp, header, netlist, "static thresholds", source, static_stop)
+        text = chain_deck(vdd, temp, header, netlist, "static thresholds", source, static_stop, step=SLOW_STEP)
         macro.simulate(text, folder / "static", "static")
         return static_thresholds(folder / "static", vdd, static_stop, passes)
 

@@ -18,12 +18,18 @@ rtrim2 vss trim2 10k
 rtrim3 vss trim3 10k
 rtrim4 vss trim4 10k
 
+* the run holds SETTLE_AFTER of benches/bench.py from the supply passing 1.4 V: the row's
+* 20 us and seven periods at code 32 at ss, 1.4 V, 0 C, on a 10 ns grid
+.param stop={10n*ceil((10u*1.4/vdd + 28u)/10n)}
+.csparam stop={stop}
+
 .save v(clk)
 .control
 set wr_singlescale
 set wr_vecnames
-* 45 us, STARTUP_STOP of benches/bench.py; largest step 10 ns, as in benches/macro.py
-tran 1n 45u 0 10n
+option klu
+* largest step 10 ns, as in benches/macro.py
+tran 1n $&stop 0 10n
 wrdata startup.txt v(clk)
 .endc
 .end

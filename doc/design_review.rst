@@ -288,3 +288,38 @@ V5) belong to later steps and are not listed here.
        was kept (the note Thresholds set by unit ratios).
      - loop_delay
      - missed: 29.7 to 41.0 ns with the extracted wire loads, listed
+
+Review of the trigger as landed
+-------------------------------
+
+After the trigger took up and clk from ga, the netlists, the notes and the clean-clone
+run were read once more, and the whole macro was run through a supply dip beside that
+read. The case below is that run, a schematic run of the whole macro at tt and code 20.
+The findings on the trigger's matching and delay (W1 to W5) belong to the next step and
+are not listed here. The status column gives the clean-clone .ci/run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W6
+     - The bias does not restart after a deep dip. The supply falls from 1.8 V in 2 us,
+       stays down 8 us and returns on a 10 us ramp. From 0.9 and 0.7 V the clock is back
+       within 2% inside 20 us of the supply passing 1.4 V, from 0.5 V it takes about 48 us,
+       and from 0 V the bias stays off for the 110 us that follow. The gate lines keep
+       0.25 to 0.35 V through the dip, and the start-up's detector, which reads the gate
+       line ng, holds st near 30 mV against the ramp's kick.
+     - breaks the start from a sagging rail
+     - st has a static pull-up that needs no bias, a stack of four long pfets (50 to
+       300 nA), against a detector that sinks four times the core's current, so the
+       injector is on in every state in which the core is off (the note Bias stayed off
+       after a supply dip). The kick capacitor stays for the start on a supply ramp.
+     - brownout at levels 0 and 0.5 V at every corner, the fault startup_stack_gate,
+       the record of ``make brownout-sweep``
+     - see the README's results

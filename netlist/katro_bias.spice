@@ -37,12 +37,18 @@ xp3b p3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 xp3u iref pg p3x vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ upper half, 20 times the w/l of the two units, at l=0.5 the supply error at ss rose by half
 
 * start-up
-* st is kicked up by the supply ramp through the mim capacitor and pulled to vss once the core
-* current reaches n2. the injector pulls only pg, so the detector never sees its own current.
+* st is held up by a static current from a long pfet stack, which needs no bias, and pulled to vss
+* by a copy of the core current once that is larger, so the injector is on in every state in which
+* the core is off, whatever charge the gate lines kept through a supply dip. the stack is 60 um
+* long in all to keep its channel's transit time under half a microsecond. the supply ramp also
+* kicks st through the mim capacitor, before the stack carries current at a low supply.
 xsinj pg st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, must outrun the ramp coupling of pg to vdd
-xsdet st ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of n2, beats the kick current only once the core runs
-xsleak st vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off, its leakage sets st high when the core is dead
-xckick vdd st sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 ff against 5 ff of gate on st
+xsdet st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times n2, twice the stack's largest current once the core runs
+xspu0 st vss spu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 50 na at 1.4 v to 300 na at 1.98 v
+xspu1 spu1 vss spu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+xspu2 spu2 vss spu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+xspu3 spu3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+xckick vdd st sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 ff against 10 ff of gate and drain on st
 
 * gate line boost
 * the follower charges the load's gate line from vdd until the line is about 50 mv short of its

@@ -82,59 +82,87 @@ def test_drift_with_a_point_missing_fails():
         bench.drift_figures({(1.8, 27.0): 1e6})
 
 
-def osc_file(path, true_period, code, duty=0.5, window=(12e-6, 25e-6), stop=25e-6):
+def osc_file(path, true_period, code, duty=0.5, window=(12e-6, 25e-6), stop=None,
+             second=None, second_window=(27e-6, 33e-6)):
+    """An osc run at code with its window, and, given second's period, code 63 after it."""
+    stop = stop if stop is not None else (second_window[1] if second else window[1])
     time, value = square(true_period, duty, stop=stop)
-    columns = {"v(clk)": value, "v(ncode)": np.full_like(time, float(code)),
-               "v(nstart)": np.full_like(time, window[0]), "v(nstop)": np.full_like(time, window[1])}
+    if second:
+        later_time, later_value = square(second, 0.5, stop=stop, start=window[1] + 0.1e-6)
+        value = np.where(time > window[1], np.interp(time, later_time, later_value), value)
+    full = lambda number: np.full_like(time, number)
+    columns = {"v(clk)": value, "v(ncode)": full(code), "v(nstart)": full(window[0]), "v(nstop)": full(window[1]),
+               "v(nsecond_code)": full(63), "v(nsecond_start)": full(second_window[0]),
+               "v(nsecond_stop)": full(second_window[1])}
     return write_wrdata(path, time, **columns)
 
 
-def test_osc_post_prints_figures(tmp_path, monkeypatch, capsys):
+def osc_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    osc_file(tmp_path / "osc_first.txt", 1.0e-6, 32, duty=0.45)
-    osc_file(tmp_path / "osc_second.txt", 0.75e-6, 63)
+    return tmp_path
+
+
+def test_osc_post_prints_figures(corner, capsys):
+    osc_file(corner / "osc.txt", 1.0e-6, 32, duty=0.45, second=0.75e-6)
     bench.osc_post()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = osc_figures(capsys)
     assert float(figures["oscillates"]) == 1
     assert float(figures["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
     assert float(figures["duty_pct"]) == pytest.approx(45.0, abs=0.5)
+    assert float(figures["f_code63_mhz"]) == pytest.approx(4 / 3, rel=1e-3)
     assert "margin_codes" in figures
 
 
-def test_osc_post_without_its_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_osc_post_with_the_codes_periods_swapped_fails(corner):
+    # a period that rises from code 32 to code 63 fits no trim law
+    osc_file(corner / "osc.txt", 0.75e-6, 32, second=1.0e-6)
     assert bench.main(["osc"]) == 1
 
 
-def test_osc_post_measures_inside_the_written_window(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+@pytest.mark.parametrize("code", [0, 63])
+def test_osc_post_away_from_mid_code_has_no_second_window(corner, capsys, code):
+    osc_file(corner / "osc.txt", 0.75e-6, code)
+    bench.osc_post()
+    figures = osc_figures(capsys)
+    assert float(figures["f_mhz"]) == pytest.approx(4 / 3, rel=1e-3)
+    assert "margin_codes" not in figures
+
+
+def test_osc_post_without_its_file_fails(corner):
+    assert bench.main(["osc"]) == 1
+
+
+def test_osc_post_measures_inside_the_written_window(corner, capsys):
     time, value = square(0.5e-6, 0.5, stop=30e-6)
     slow_time, slow_value = square(1.0e-6, 0.5, stop=30e-6, start=16.3e-6)
     value = np.where(time > 16e-6, np.interp(time, slow_time, slow_value), value)
-    columns = {"v(clk)": value, "v(ncode)": np.full_like(time, 32.0),
-               "v(nstart)": np.full_like(time, 18e-6), "v(nstop)": np.full_like(time, 30e-6)}
-    write_wrdata(tmp_path / "osc_first.txt", time, **columns)
+    full = lambda number: np.full_like(time, number)
+    columns = {"v(clk)": value, "v(ncode)": full(63), "v(nstart)": full(18e-6), "v(nstop)": full(30e-6)}
+    write_wrdata(corner / "osc.txt", time, **columns)
     bench.osc_post()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(osc_figures(capsys)["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
 
 
-def test_osc_post_without_window_columns_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_osc_post_without_window_columns_fails(corner):
     time, value = square(1e-6, 0.5, stop=25e-6)
-    write_wrdata(tmp_path / "osc_first.txt", time, **{"v(clk)": value, "v(ncode)": np.full_like(time, 32.0)})
+    write_wrdata(corner / "osc.txt", time, **{"v(clk)": value, "v(ncode)": np.full_like(time, 32.0)})
     assert bench.main(["osc"]) == 1
 
 
-@pytest.mark.parametrize("window, stop", [((12e-6, 25e-6), 20e-6), ((25e-6, 12e-6), 25e-6)])
-def test_osc_post_with_a_cut_run_or_an_empty_window_fails(tmp_path, monkeypatch, window, stop):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    osc_file(tmp_path / "osc_first.txt", 1e-6, 32, window=window, stop=stop)
+@pytest.mark.parametrize("window, stop, second_window", [
+    ((12e-6, 25e-6), 20e-6, (27e-6, 33e-6)),
+    ((25e-6, 12e-6), 33e-6, (27e-6, 33e-6)),
+    ((12e-6, 25e-6), 30e-6, (27e-6, 33e-6)),
+    ((12e-6, 25e-6), 33e-6, (20e-6, 33e-6)),
+])
+def test_osc_post_with_a_cut_run_or_a_bad_window_fails(corner, window, stop, second_window):
+    osc_file(corner / "osc.txt", 1e-6, 32, window=window, stop=stop, second=0.75e-6, second_window=second_window)
     assert bench.main(["osc"]) == 1
 
 

@@ -67,33 +67,6 @@ def test_side_by_side_fails_with_the_reason_of_a_failed_point(monkeypatch):
         macro.side_by_side(work, range(8))
 
 
-def test_equal_decks_on_equal_files_run_once(tmp_path, monkeypatch):
-    monkeypatch.setattr(macro, "SHARED_RUNS", tmp_path / "shared")
-    calls = []
-
-    def simulate(text, folder, name):
-        calls.append(folder)
-        for suffix in ("sp", "log"):
-            (folder / f"{name}.{suffix}").write_text(text)
-        (folder / "clk.txt").write_text(f"time v(clk)\n{len(calls)}\n")
-
-    monkeypatch.setattr(macro, "simulate", simulate)
-    for bench in ("trim", "drift"):
-        (tmp_path / bench).mkdir()
-        (tmp_path / bench / "header.spice").write_text("* tt\n")
-        (tmp_path / bench / "cells.spice").write_text(".subckt katro_core\n")
-    text = lambda bench: macro.deck(32, 1.8, 27, tmp_path / bench / "header.spice", tmp_path / bench / "cells.spice")
-    macro.shared_simulate(text("trim"), tmp_path / "trim" / "run", tmp_path / "trim" / "header.spice", tmp_path / "trim" / "cells.spice")
-    macro.shared_simulate(text("drift"), tmp_path / "drift" / "run", tmp_path / "drift" / "header.spice", tmp_path / "drift" / "cells.spice")
-    assert len(calls) == 1
-    assert (tmp_path / "drift" / "run" / "clk.txt").read_text() == "time v(clk)\n1\n"
-
-    # another netlist is another run
-    (tmp_path / "drift" / "cells.spice").write_text(".subckt katro_core\n* io typed as 48 units\n")
-    macro.shared_simulate(text("drift"), tmp_path / "drift" / "fault", tmp_path / "drift" / "header.spice", tmp_path / "drift" / "cells.spice")
-    assert len(calls) == 2
-
-
 def test_windows_hold_six_periods_at_their_slowest_frequency():
     for window in (macro.ANY_CODE, macro.NEAR_MID):
         assert window.stop_us - macro.SETTLE_US >= 6 / window.slowest_mhz - 1e-9

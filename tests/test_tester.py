@@ -39,7 +39,7 @@ def drive(measure, *options):
 
 def command(*argv):
     return subprocess.run([sys.executable, "-m", "katro_trim.tester", *argv], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 # subprocess

@@ -77,13 +77,12 @@ Other waste
   0.86345 MHz before and 0.86319 MHz after (−0.030%), its code 63 1.1164 and
   1.1168 MHz (+0.036%), margin 14.445 and 14.448 codes; trim at tt, code 32
   1.0786 and 1.0784 MHz (−0.02%), code 25 kept, 1.0030 and 1.0027 MHz (−0.03%).
-- Duplicated runs: equal decks on equal header and netlist files run once
-  (macro.shared_simulate, build/macro_runs, a lock for a run in progress), keyed
-  by the deck with the two files' contents in place of their paths. The drift
-  bench takes the trim bench's search (two or three runs a corner, 9 of its 33
-  in CI), and the model bench takes the transistors' frequency from the jitter
-  bench's run at the corner (3 runs). Faults change the netlist, so their runs
-  are never shared with the nominal ones.
+- Duplicated runs: equal decks on equal header and netlist files were run once
+  and shared between benches (macro.shared_simulate, build/macro_runs). In the
+  clean-clone run of d8e65a1 it served 48 references with 48 distinct runs, since
+  each bench's header and netlist differ, so it saved nothing. It was removed, and
+  every bench simulates every run that it reports (the note CPU of a CI run
+  without shared runs).
 - reltol stays at 1e-4 in signoff/katro.toml: it applies to every bench, the
   DC rows of the bias included, and was not tried on the macro alone.
 - Saved vectors: the decks save only what they measure.
