@@ -176,12 +176,19 @@ def core_post():
     figure("duty_pct", clock.duty * 100)
 
 
+def stopped(time, rises, last=SETTLE_LAST):
+    """Whether the clock's last edge lies more than two of its last periods before the run's end."""
+    return time[-1] - rises[-1] > 2 * np.median(np.diff(rises[-(last + 1):]))
+
+
 def settle_time(time, value, vdd, t0, band=SETTLE_BAND, last=SETTLE_LAST):
     """Time after t0 from which every period lies within band of the final frequency."""
     rises = period.crossings(time, value, vdd / 2, "rise")
     rises = rises[rises > t0]
     if rises.size < last + 2:
         raise period.MeasurementError(f"only {rises.size} rising edges after t0")
+    if stopped(time, rises, last):
+        raise period.MeasurementError(f"the clock stopped at {rises[-1]:.6g} s, before the run's end")
     periods = np.diff(rises)
     final = 1 / np.mean(periods[-last:])
     inside = np.abs(1 / periods / final - 1) <= band
@@ -211,11 +218,11 @@ def brownout_post():
     if not running_before(data["time"], data["v(clk)"], vdd, fall):
         raise period.MeasurementError(f"{path}: the clock did not run before the dip at {fall:.6g} s")
     rises = period.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-    edges = int(np.count_nonzero(rises > back))
-    figure("edges_after", edges)
-    if edges < SETTLE_LAST + 2:
-        # a clock that has not come back has not settled by the end of the run, so the run's
-        # length after the return stands as a lower bound, which fails the row
+    rises = rises[rises > back]
+    figure("edges_after", rises.size)
+    if rises.size < SETTLE_LAST + 2 or stopped(data["time"], rises):
+        # a clock that has not come back, or stopped again, has not settled by the end of the
+        # run, so the run's length after the return stands as a lower bound, which fails the row
         figure("settle_us", (data["time"][-1] - back) * 1e6)
         return
     settle, final = settle_time(data["time"], data["v(clk)"], vdd, back)

@@ -8,7 +8,7 @@ from katro_trim import period
 
 def chirp(periods, duty=0.5, vdd=1.8, step=1e-9, start=1e-6):
     edges = start + np.concatenate([[0.0], np.cumsum(periods)])
-    time = np.arange(0.0, edges[-1] + 2e-6, step)
+    time = np.arange(0.0, edges[-1] + 0.2e-6, step)
     value = np.zeros_like(time)
     for begin, length in zip(edges[:-1], periods):
         value[(time >= begin) & (time < begin + duty * length)] = vdd
@@ -28,6 +28,13 @@ def test_settle_time_counts_a_late_excursion():
     time, value, edges = chirp(periods)
     settle, _ = bench.settle_time(time, value, 1.8, t0=0.5e-6)
     assert settle == pytest.approx(edges[5] - 0.5e-6, abs=2e-9)
+
+
+def test_settle_time_of_a_clock_that_stops_fails():
+    time, value, edges = chirp([1e-6] * 12)
+    value[time > edges[8]] = 0.0
+    with pytest.raises(period.MeasurementError):
+        bench.settle_time(time, value, 1.8, t0=0.5e-6)
 
 
 def test_settle_time_without_clock_fails():

@@ -66,6 +66,14 @@ def test_a_clock_that_does_not_come_back_fails_the_row(corner, capsys):
     assert "f_final_mhz" not in figures
 
 
+def test_a_clock_that_comes_back_and_stops_again_fails_the_row(corner, capsys):
+    time, value, _ = dipped_clock()
+    value[time > BACK + 15e-6] = 0.0
+    brownout_file(corner / "brownout.txt", time, value)
+    bench.brownout_post()
+    assert figures_of(capsys)["settle_us"] > 20
+
+
 def test_a_macro_that_did_not_run_before_the_dip_fails(corner):
     time, value, _ = dipped_clock()
     value[time < FALL + 1e-6] = 0.0
