@@ -56,6 +56,10 @@ let ichg_ua = ichgfin*1e6
 * last time outside 2 %
 let dref = abs(i(vmref)/ireffin - 1)
 let dchg = abs(i(vmchg)/ichgfin - 1)
+* a bias that never starts leaves no last crossing, and a failed meas keeps the value
+* set here, the run's end, so that start_us fails the row rather than voiding the run
+let tref = 30e-6
+let tchg = 30e-6
 meas tran tref when dref=0.02 cross=last
 meas tran tchg when dchg=0.02 cross=last
 let iref_start_us = (tref - t0)*1e6
