@@ -33,6 +33,20 @@ def write_wrdata(path, time, scale="time", **columns):
     return path
 
 
+def printed(capsys):
+    """The figures that a bench printed as name = number."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    """A bench's run folder at 1.8 V."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import square, write_wrdata
+from conftest import printed, square, write_wrdata
 from benches import bench
 from katro_trim import period
 
@@ -104,21 +104,10 @@ def osc_file(path, true_period, code, duty=0.5, window=(12e-6, 25e-6), stop=None
     return write_wrdata(path, time, **columns)
 
 
-def osc_figures(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-
-
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    return tmp_path
-
-
 def test_osc_post_prints_figures(corner, capsys):
     osc_file(corner / "osc.txt", 1.0e-6, 32, duty=0.45, second=0.75e-6)
     bench.osc_post()
-    figures = osc_figures(capsys)
+    figures = printed(capsys)
     assert float(figures["oscillates"]) == 1
     assert float(figures["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
     assert float(figures["duty_pct"]) == pytest.approx(45.0, abs=0.5)
@@ -136,7 +125,7 @@ def test_osc_post_with_the_codes_periods_swapped_fails(corner):
 def test_osc_post_away_from_mid_code_has_no_second_window(corner, capsys, code):
     osc_file(corner / "osc.txt", 0.75e-6, code)
     bench.osc_post()
-    figures = osc_figures(capsys)
+    figures = printed(capsys)
     assert float(figures["f_mhz"]) == pytest.approx(4 / 3, rel=1e-3)
     assert "margin_codes" not in figures
 
@@ -153,7 +142,7 @@ def test_osc_post_measures_inside_the_written_window(corner, capsys):
     columns = {"v(clk)": value, "v(ncode)": full(63), "v(nstart)": full(18e-6), "v(nstop)": full(30e-6)}
     write_wrdata(corner / "osc.txt", time, **columns)
     bench.osc_post()
-    assert float(osc_figures(capsys)["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(printed(capsys)["f_mhz"]) == pytest.approx(1.0, rel=1e-3)
 
 
 def test_osc_post_without_window_columns_fails(corner):

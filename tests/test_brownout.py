@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, write_wrdata
+from conftest import CASES, printed, write_wrdata
 from benches import bench
 
 FALL = 7e-6
@@ -33,23 +33,11 @@ def brownout_file(path, time, value, fall=FALL, back=BACK):
     return write_wrdata(path, time, **columns)
 
 
-def figures_of(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    return tmp_path
-
-
 def test_settle_is_counted_from_the_supply_passing_1p4_v(corner, capsys):
     time, value, edges = dipped_clock(late=6e-6, late_period=1.1e-6)
     brownout_file(corner / "brownout.txt", time, value)
     bench.brownout_post()
-    figures = figures_of(capsys)
+    figures = printed(capsys)
     first_inside = edges[edges >= BACK + 6e-6][0]
     assert figures["settle_us"] == pytest.approx((first_inside - BACK) * 1e6, abs=0.01)
     assert figures["f_final_mhz"] == pytest.approx(1.0, rel=1e-3)
@@ -61,7 +49,7 @@ def test_a_clock_that_does_not_come_back_fails_the_row(corner, capsys):
     value = np.append(value, np.zeros(time.size - value.size))
     brownout_file(corner / "brownout.txt", time, value)
     bench.brownout_post()
-    figures = figures_of(capsys)
+    figures = printed(capsys)
     assert figures["settle_us"] > 20
     assert "f_final_mhz" not in figures
 
@@ -71,7 +59,7 @@ def test_a_clock_that_comes_back_and_stops_again_fails_the_row(corner, capsys):
     value[time > BACK + 15e-6] = 0.0
     brownout_file(corner / "brownout.txt", time, value)
     bench.brownout_post()
-    assert figures_of(capsys)["settle_us"] > 20
+    assert printed(capsys)["settle_us"] > 20
 
 
 def test_a_macro_that_did_not_run_before_the_dip_fails(corner):
