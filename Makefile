@@ -3,7 +3,7 @@ CONFIG := signoff/katro.toml
 CONFIGS := signoff/katro.toml signoff/katro_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: osc layout wires wires-check model test pytest signoff sensitivity crossings mismatch-ff mismatch-ss mismatch-ss-seed split model-records plots plots-transistor clean
+.PHONY: osc layout wires wires-check model test pytest signoff sensitivity crossings brownout-sweep mismatch-ff mismatch-ss mismatch-ss-seed split model-records plots plots-transistor clean
 
 osc: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -51,6 +51,10 @@ sensitivity:
 # records kept in doc/, run by hand and never in CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# 84 brown-out runs on the extracted core, three at a time, the 1 ms dwells taking the most
+brownout-sweep: layout
+	$(PYTHON) benches/brownout_sweep.py
 
 mismatch-ff:
 	$(PYTHON) benches/mismatch.py ff 30 doc/mismatch_ff.rst
