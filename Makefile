@@ -52,7 +52,8 @@ sensitivity:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# 84 brown-out runs on the extracted core, three at a time, the 1 ms dwells taking the most
+# 84 brown-out runs on the extracted core, three corners side by side with three runs each; the
+# 1 ms dwells with the clock running through the dip take about 25 cpu-minutes a run
 brownout-sweep: layout
 	$(PYTHON) benches/brownout_sweep.py
 

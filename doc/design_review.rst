@@ -296,7 +296,8 @@ After the trigger took up and clk from ga, the netlists, the notes and the clean
 run were read once more, and the whole macro was run through a supply dip beside that
 read. The case below is that run, a schematic run of the whole macro at tt and code 20.
 The findings on the trigger's matching and delay (W1 to W5) belong to the next step and
-are not listed here. The status column gives the clean-clone .ci/run named in the README.
+are not listed here. The status column gives the clean-clone .ci/run of commit fa5f73c
+(2026-12-26, 14:12 to 14:39 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -322,4 +323,5 @@ are not listed here. The status column gives the clean-clone .ci/run named in th
        after a supply dip). The kick capacitor stays for the start on a supply ramp.
      - brownout at levels 0 and 0.5 V at every corner, the fault startup_stack_gate,
        the record of ``make brownout-sweep``
-     - see the README's results
+     - met: 4.20 to 5.81 us at levels 0 and 0.5 V; the fault reads up to 28.0 us (run
+       of fa5f73c)

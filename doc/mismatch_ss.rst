@@ -8,7 +8,7 @@ margin is the distance in codes from the code that reaches 1.000 MHz to the near
 the range, negative when that code lies outside 0 to 63. The locked row
 mismatch_trim_margin asks for at least 4 codes at ss only.
 
-The run was ``.ci/run on a clean clone of commit 01972a7, 08:20 to 08:36 UTC on 2026-12-26, whose signoff run signoff/katro.toml ran the osc bench with CI's own seeds``. This file is written
+The run was ``.ci/run on a clean clone of commit fa5f73c, 14:12 to 14:39 UTC on 2026-12-26, whose signoff run signoff/katro.toml ran the osc bench with CI's own seeds``. This file is written
 by benches/mismatch.py, and no figure was edited.
 
 ========================== ==========
@@ -16,45 +16,45 @@ Quantity                   Value
 ========================== ==========
 samples that oscillate     30 of 30
 samples with a margin      30 of 30
-σ of f at code 32 (%)      6.80
-least margin (codes)       8.21
-greatest margin (codes)    30.54
-median margin (codes)      22.26
-standard deviation (codes) 5.58
+σ of f at code 32 (%)      5.32
+least margin (codes)       5.29
+greatest margin (codes)    31.08
+median margin (codes)      22.49
+standard deviation (codes) 6.50
 samples under 4 codes       0
 ========================== ==========
 
 ====== ========== ======= ============ ============ ========
 Sample oscillates f_mhz   f_code63_mhz margin_codes power_uw
 ====== ========== ======= ============ ============ ========
-1      1          0.9367  1.1985       23.69        13.71
-2      1          1.0143  1.3104       30.54        12.42
-3      1          0.94687 1.2296       25.26        13.07
-4      1          1.0698  1.3959       25.48        12.01
-5      1          0.96322 1.2298       26.85        9.97
-6      1          0.94376 1.2296       24.97        12.28
-7      1          0.95496 1.232        26.07        12.28
-8      1          0.91246 1.1671       20.58        11.18
-9      1          0.94727 1.2153       25.05        11.71
-10     1          0.85407 1.0754       10.90        12.33
-11     1          0.94559 1.2196       24.97        12.57
-12     1          0.89678 1.1428       18.28        11.79
-13     1          0.92538 1.1821       22.21        13.2
-14     1          0.84022 1.0546       8.21         12.65
-15     1          0.96054 1.2373       26.68        10.09
-16     1          0.96004 1.2315       26.56        13.05
-17     1          0.92574 1.1841       22.30        12.71
-18     1          0.9439  1.2072       24.57        11.76
-19     1          0.98299 1.2735       29.22        11.02
-20     1          0.97243 1.2588       28.07        12.59
-21     1          0.87016 1.1186       15.02        12.07
-22     1          0.90282 1.1426       18.77        11.39
-23     1          0.89081 1.1432       17.82        13.2
-24     1          0.86105 1.0973       13.05        11.28
-25     1          0.89628 1.1479       18.46        11.01
-26     1          0.88696 1.1241       16.56        10.44
-27     1          0.89882 1.1452       18.55        12.39
-28     1          1.1505  1.4969       18.84        11.26
-29     1          0.87207 1.108        14.50        14.64
-30     1          0.92074 1.1834       21.83        12.5
+1      1          0.95579 1.2507       26.40        13.68
+2      1          0.9371  1.2046       23.87        13.19
+3      1          0.93546 1.2247       24.14        13.23
+4      1          0.88223 1.1241       16.20        12.02
+5      1          0.85932 1.1032       13.35        10.09
+6      1          0.92033 1.1764       21.58        12.63
+7      1          0.97506 1.2567       28.32        12.37
+8      1          0.85285 1.0929       12.24        11.52
+9      1          0.92634 1.1829       22.32        11.86
+10     1          0.95045 1.2194       25.43        11.37
+11     1          0.90793 1.1687       20.25        13.21
+12     1          0.92584 1.1824       22.26        11.73
+13     1          0.93828 1.2016       23.91        13.57
+14     1          0.92656 1.1851       22.41        11.43
+15     1          0.82334 1.0346       5.29         10.54
+16     1          0.96845 1.2372       27.47        13.19
+17     1          0.92958 1.1849       22.68        12.14
+18     1          0.8588  1.0775       11.36        12.25
+19     1          0.92753 1.1919       22.68        11.49
+20     1          0.90885 1.1574       19.90        13.4
+21     1          0.93276 1.202        23.41        12.09
+22     1          0.85958 1.0819       11.78        11.69
+23     1          0.98352 1.2799       29.30        12.97
+24     1          0.91105 1.1723       20.64        11.17
+25     1          0.89004 1.1359       17.41        11.2
+26     1          0.84114 1.0571       8.50         11.25
+27     1          1.0364  1.3464       28.43        12.18
+28     1          0.92876 1.1838       22.57        12
+29     1          1.0008  1.3016       31.08        12.93
+30     1          0.97638 1.2555       28.44        11.9
 ====== ========== ======= ============ ============ ========

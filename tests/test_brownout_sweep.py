@@ -18,6 +18,10 @@ Not a sign-off. Schematic of katro_bias, katro_dac; runs in build/x/spec
 """
 
 
+def flat(text):
+    return " ".join(text.split())
+
+
 def post(folder, text):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(text)
@@ -30,8 +34,11 @@ def measured_corner(tmp_path, corner="tt"):
     return tmp_path
 
 
+ENDED = datetime(2026, 1, 2, 4, 0, tzinfo=timezone.utc)
+
+
 def call(dwell, corner, results):
-    return brownout_sweep.Call(dwell, corner, f"signoff sim {dwell} {corner}", results, ["katro_bias", "katro_dac"])
+    return brownout_sweep.Call(dwell, corner, f"signoff sim {dwell} {corner}", results, ["katro_bias", "katro_dac"], ENDED)
 
 
 def test_the_printed_figures_are_read_and_other_lines_skipped():
@@ -120,12 +127,12 @@ def test_the_record_holds_a_table_for_each_corner(tmp_path):
     text = path.read_text()
     for corner in brownout_sweep.CORNERS:
         assert f"Corner {corner}\n---------" in text
-    assert "started at 2026-01-02 03:04 UTC and ended at 2026-01-02 05:06 UTC" in text
+    assert "started at 2026-01-02 03:04 UTC. It ended at 2026-01-02 05:06 UTC." in flat(text)
     assert "``signoff sim 1 ms ff``" in text
-    assert "extraction of the drawn core" in text
+    assert "extraction of the drawn core" in flat(text)
     brownout_sweep.write(calls[:2], started, ended, path)
     text = path.read_text()
-    assert "after 2 of its 6 calls of signoff sim" in text
+    assert "after 2 of the 6 calls of signoff sim" in flat(text)
     assert "not run" in text
 
 
@@ -143,4 +150,39 @@ def test_a_change_of_the_sources_is_seen_and_recorded(tmp_path):
     started = datetime(2026, 1, 2, 3, 4, tzinfo=timezone.utc)
     path = tmp_path / "record.rst"
     brownout_sweep.write(calls, started, started, path, changed=1)
-    assert "changed while the call for the 2 us\ndwell at ss ran" in path.read_text()
+    assert "changed while the call for the 2 us dwell at ss ran" in flat(path.read_text())
+
+
+def test_a_resumed_sweep_keeps_the_finished_calls_of_the_same_sources(tmp_path, monkeypatch):
+    work = tmp_path / "build" / "brownout_sweep"
+    monkeypatch.setattr(brownout_sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(brownout_sweep, "WORK", work)
+    monkeypatch.setattr(brownout_sweep, "OUTPUT", tmp_path / "record.rst")
+    monkeypatch.setattr(brownout_sweep, "fingerprint", lambda: "same")
+    monkeypatch.setattr(brownout_sweep, "run", None)
+    assert brownout_sweep.main(["--resume"]) == 1
+    for dwell in brownout_sweep.DWELLS:
+        for corner in brownout_sweep.CORNERS:
+            out, _ = brownout_sweep.command(dwell, corner)
+            for level in brownout_sweep.LEVELS:
+                post(out / "spec" / dwell.bench / f"{corner}{dwell.suffix}_level_{level!r}",
+                     f"edges_after = 30\nsettle_us = {2 + level:g}\nf_final_mhz = 0.92\n")
+            (work / f"{out.name}.log").write_text("Not a sign-off. Schematic of katro_bias, katro_dac; runs in x\n")
+    (work / "sources").write_text("other\n")
+    assert brownout_sweep.main(["--resume"]) == 1
+    (work / "sources").write_text("same\n")
+    assert brownout_sweep.main(["--resume"]) == 0
+    text = (tmp_path / "record.rst").read_text()
+    assert "kept from an earlier start on the same sources" in flat(text)
+    assert "--out build/brownout_sweep/ff_1ms``" in text
+    assert "not run" not in text and "failed" not in text
+
+
+def test_levels_left_out_of_a_call_are_not_run(tmp_path):
+    _, words = brownout_sweep.command(brownout_sweep.DWELLS[1], "tt", [0.0, 0.1, 0.7])
+    assert words[words.index("--at") + 1] == "level=0.7,0.1,0"
+    results = brownout_sweep.gather(measured_corner(tmp_path), "brownout", "tt", "", [0.0, 0.1, 0.7])
+    assert sorted(results) == [0.0, 0.1, 0.7]
+    rows = brownout_sweep.corner_rows([call("2 us", "tt", results), call("1 ms", "tt", results)], "tt")
+    assert rows[1][1:3] == ["1.10", "1.10"]
+    assert rows[8][1:3] == ["not run", "not run"]

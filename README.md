@@ -42,9 +42,9 @@ The trim bench of the clean-clone CI run of the Results below measures these cod
 
 | Corner | Code 32 | Computed code | Code beside it | Kept |
 |---|---|---|---|---|
-| tt | 1.1365 MHz | 19, 0.9941 MHz | 20, 1.0052 MHz | 20 |
-| ss | 0.9302 MHz | 40, 1.0008 MHz | 39, 0.9921 MHz | 40 |
-| ff | 1.4210 MHz | 1, 0.9936 MHz | 2, 1.0078 MHz | 1 |
+| tt | 1.1365 MHz | 19, 0.9941 MHz | 20, 1.0051 MHz | 20 |
+| ss | 0.9301 MHz | 40, 1.0009 MHz | 39, 0.9920 MHz | 40 |
+| ff | 1.4211 MHz | 1, 0.9937 MHz | 2, 1.0078 MHz | 1 |
 
 At tt the fit asks for code 20, one step from the computed code 19. At ss and ff the fit keeps the computed code, and the neighbour across 1 MHz is measured.
 
@@ -90,41 +90,44 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit 01972a7, from 08:20 to 08:36 on 2026-12-26, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit fa5f73c, from 14:12 to 14:39 UTC on 2026-12-26, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0052 MHz at code 20 | met |
-| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9936 MHz (ff, code 1) to 1.0052 MHz (tt, code 20); 1.0008 MHz at ss, code 40 | met |
-| Error at mid code before trim | reported | −7.0% (ss) to +42.1% (ff), +13.7% at tt | reported |
-| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.15% (tt), 3.15% (ss), 4.49% (ff, 1.98 V, 70 C) | open |
-| Supply pushing after trim | stretch, 0.5 %/V | 1.42 to 2.82 %/V | missed (stretch) |
+| Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0051 MHz at code 20 | met |
+| Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9937 MHz (ff, code 1) to 1.0051 MHz (tt, code 20); 1.0009 MHz at ss, code 40 | met |
+| Error at mid code before trim | reported | −7.0% (ss) to +42.1% (ff), +13.6% at tt | reported |
+| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.15% (tt), 3.16% (ss), 4.47% (ff, 1.98 V, 70 C) | open |
+| Supply pushing after trim | stretch, 0.5 %/V | 1.45 to 2.81 %/V | missed (stretch) |
 | Every mismatch sample oscillates, ss, 30 samples | all | 30 of 30 | met |
-| Trim margin at mid code, ss, 30 samples | at least 4 codes | 8.21 to 30.5 codes | met |
-| Start-up to within 2% of final frequency | at most 20 us | 2.56 to 3.52 us | met |
+| Trim margin at mid code, ss, 30 samples | at least 4 codes | 5.29 to 31.1 codes | met |
+| Start-up to within 2% of final frequency | at most 20 us | 2.48 to 3.77 us | met |
 | Duty cycle at codes 0, 32 and 63 | 40 to 60% | 49.7 to 50.2% | met |
-| Power at codes 0, 32 and 63, tt | at most 30 uW | 17.4 to 20.4 uW | met |
-| Bias start-up with the DAC as load | at most 5 us | 3.07 to 4.46 us | met |
+| Power at codes 0, 32 and 63, tt | at most 30 uW | 17.7 to 20.7 uW | met |
+| Bias start-up with the DAC as load | at most 5 us | 3.03 to 4.49 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
 | Period jitter, estimated from .noise | stretch, 0.1% | 0.46 to 0.48% rms | missed (stretch) |
-| Model against transistors at code 32 | at most 2% | 1.54% (tt), 1.27% (ss), 1.23% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
+| Model against transistors at code 32 | at most 2% | 1.52% (tt), 1.31% (ss), 1.27% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
 | Core area | reported | 11,674 um² | reported |
 
 The project's own rows in the same run:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
+| Restart after a supply dip from the running macro to 0 V and to 0.5 V for 2 us, to within 2% of final frequency from the supply passing 1.4 V on a 10 us return ramp, every corner | at most 20 us | 4.20 to 5.81 us (5.81 us at ss, 0 V) | met |
 | Every ff mismatch sample gives one clean clock edge per ramp cycle at code 32, 30 samples | all | 30 of 30 | met |
 | Hysteresis of the trigger against I_o over I_o of 0.56 to 0.72 uA and I_I 25% under and over nominal, tt | within 1% | 0.62% | met |
 | Schmitt trigger delay per edge, nine drift points (block bench with the extracted wire loads) | at most 25 ns | 29.7 to 41.0 ns | open |
-| Code at which the model reaches 1.000 MHz at ff's supply and temperature | 0 to 63 | 3.6 | met |
+| Code at which the model reaches 1.000 MHz at the corner's supply and temperature | 0 to 63 | 20.2 (tt), 43.8 (ss), 3.70 (ff) | met |
 | Largest DAC step | at most 2% | 1.55% | met |
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-The three planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup, I_o typed as 48 units in the DAC fails model_trim_code at ff, and R's segments drawn 9.8 um long in the layout script fail trim_typical on the extracted core. The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.65% at tt, 3.23% at ss and 3.87% at ff. At ff the trim leaves code 1 running 0.64% slow, and the drift row misses there. The frequency falls by about 4% from 0 to 70 C at every corner, which is the next step of the design.
+The four planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup (the bias does not start, so the start time reads the run's end, 20 to 22.9 us), the gate of the start-up stack's top device on vdd fails brownout (5 of 6 points over 20 us, 28.0 us at ff from 0 V, where the clock does not come back), I_o typed as 48 units in the DAC fails model_trim_code at ff (−12.5 codes), and R's segments drawn 9.8 um long in the layout script fail trim_typical on the extracted core (1.2475 MHz). The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.64% at tt, 3.24% at ss and 3.86% at ff. At ff the trim leaves code 1 running 0.63% slow, and the drift row misses there. The frequency falls by about 4% from 0 to 70 C at every corner, which is a later step of the design.
 
-The mismatch rows ran on a second draw too, with seed 7, which CI never uses (doc/mismatch_ss_seed7.rst, 08:43 to 08:55), beside CI's own draw (doc/mismatch_ss.rst). On it all 30 samples oscillate, and one of them lies −3.69 codes from the end against the locked row's 4, with σ of the mid-code frequency 8.3% (6.8% on CI's draw). That spread stands in signoff/pending. The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
+The bias restarts after a dip of the supply to any level, because its start-up injector stays on while a static pull-up, which needs no bias, outruns a copy of the core's current (the note Bias stayed off after a supply dip). The brown-out bench dips the running macro's supply and measures the clock from the supply passing 1.4 V on its return, in the start-up row's terms. `make brownout-sweep` runs it for dips to every level from 0 to 1.3 V, held 2 us and 1 ms, at tt, ss and ff, into doc/brownout_sweep.rst. In its record (14:49 to 15:15 UTC on 2026-12-26) every level restarts within 11.7 us after a 2 us dwell (ss, 0.7 V) and within 5.8 us after a 1 ms dwell. The 1 ms dwell was run at levels up to 0.9 V only: from 1.0 V the clock runs through the dip, and a millisecond of it costs about 25 CPU-minutes a run, so those twelve runs stand in signoff/pending.
+
+The mismatch rows' 30 samples are another draw than in earlier runs. The fixed seeds give each device its draw in netlist order, and the start-up gained devices ahead of the DAC and the core, so every later device took another value. On this draw σ of the mid-code frequency is 5.3% (6.8% on the earlier draw) and the least margin is 5.29 codes (sample 15). The draw of seed 7, which CI never uses (doc/mismatch_ss_seed7.rst, 08:43 to 08:55 on the design before the restart), gave one sample −3.69 codes from the end against the locked row's 4, with σ 8.3%, so the margin holds on CI's seeds and not by design. That spread stands in signoff/pending and was not run again here. The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
 
 ### Drawn core
 
@@ -162,7 +165,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
-`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run took 15.9 minutes on 8 cores on the clean clone of commit 01972a7 (08:20 to 08:36 on 2026-12-26, nothing else running), and 112 CPU-minutes (user 110.3 and sys 1.9 minutes of `time bash .ci/run`), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores. Clean-clone runs on commit af8d747 (08:56 to 09:12, 110.6 CPU-minutes) and on commit 3d0179b (09:16 to 09:32, 16.5 minutes, 115.1 CPU-minutes, user 113.3 and sys 1.8), after which only documents changed, gave the same verdicts and the same row figures. The run on commit 69e9bd5 took 209 CPU-minutes. The whole-macro transients now settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI), equal decks on equal netlists run once and are shared between benches (build/macro_runs), and the I_o count fault reruns the model bench at ff alone. The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run on the clean clone of commit fa5f73c (14:12 to 14:39 UTC on 2026-12-26, `time bash .ci/run` with an empty HOME) took 26.6 minutes on this machine's 8 cores and 146.1 CPU-minutes (user 143.5 and sys 2.6 minutes), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores but with little margin. From 14:21 on, three simulations of the brown-out sweep ran beside it, which the figure includes. The same circuit before the restart (d8e65a1) took 199 CPU-minutes on the machine of its review and 115 on the machine that built it, so machines differ by a factor of 1.7, and this machine is of the slower kind. The whole-macro transients settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI). Every bench simulates every run that it reports, and no run is shared between benches or kept between runs. The whole-macro transients and the model's block decks solve with KLU, the osc bench measures code 63 in the same run after the trim pins switch, and the slow passes of the model bench take a largest step of 10 ns (the note CPU of a CI run without shared runs). The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Trim on the tester
 
