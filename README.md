@@ -127,7 +127,7 @@ The four planted faults each fail their row in the same run, as they must: the b
 
 The bias restarts after a dip of the supply to any level, because its start-up injector stays on while a static pull-up, which needs no bias, outruns a copy of the core's current (the note Bias stayed off after a supply dip). The brown-out bench dips the running macro's supply and measures the clock from the supply passing 1.4 V on its return, in the start-up row's terms. `make brownout-sweep` runs it for dips to every level from 0 to 1.3 V, held 2 us and 1 ms, at tt, ss and ff, into doc/brownout_sweep.rst. In its record (14:49 to 15:15 UTC on 2026-12-26) every level restarts within 11.7 us after a 2 us dwell (ss, 0.7 V) and within 5.8 us after a 1 ms dwell. The 1 ms dwell was run at levels up to 0.9 V only: from 1.0 V the clock runs through the dip, and a millisecond of it costs about 25 CPU-minutes a run, so those twelve runs stand in signoff/pending.
 
-The mismatch rows' 30 samples are another draw than in earlier runs. The fixed seeds give each device its draw in netlist order, and the start-up gained devices ahead of the DAC and the core, so every later device took another value. On this draw σ of the mid-code frequency is 5.3% (6.8% on the earlier draw) and the least margin is 5.29 codes (sample 15). The draw of seed 7, which CI never uses (doc/mismatch_ss_seed7.rst, 08:43 to 08:55 on the design before the restart), gave one sample −3.69 codes from the end against the locked row's 4, with σ 8.3%, so the margin holds on CI's seeds and not by design. That spread stands in signoff/pending and was not run again here. The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
+The mismatch rows' 30 samples are another draw than in earlier runs. The fixed seeds give each device its draw in netlist order, and the start-up gained devices ahead of the DAC and the core, so every later device took another value. On this draw σ of the mid-code frequency is 5.3% (6.8% on the earlier draw) and the least margin is 5.29 codes (sample 15). The draw of seed 7, which CI never uses, gives σ 8.1% and a least margin of 5.12 codes with all 30 samples oscillating (doc/mismatch_ss_seed7.rst, `signoff sim` from 15:16 to 15:20 UTC on commit 0ec4715). On the design before the restart the same seed gave one sample −3.69 codes from the end against the locked row's 4, so the margin is still not held by design: a σ of 5 to 8% leaves it to the draw. That spread stands in signoff/pending. The clean bench at ff replaces doc/mismatch_ff.rst, which is a record of the trigger before up and clk were taken from ga.
 
 ### Drawn core
 
