@@ -30,9 +30,9 @@ microsecond. The kick capacitor was kept, since without it st rose only once the
 conducted at about 1.2 V at ss, and the bias start-up took 4.98 us at ss against the
 bias_startup row's 5 us (3.05 us with it).
 
-With the bias and the DAC alone the reference current now settles within 2% 3.9 to 5.0
-us after the supply passes 1.4 V on the way back, for dips to 0, 0.5 and 1.0 V at tt,
-ss and ff and at the crossings ss at 1.98 V and ff at 1.4 V. The whole macro's row
+With the bias and the DAC alone the DAC's charge current now settles within 2% 0.4 to
+7.3 us after the supply passes 1.4 V on the way back, for dips to 0, 0.5 and 1.0 V at
+tt, ss and ff and at the crossings ss at 1.98 V and ff at 1.4 V. The whole macro's row
 brownout (benches/brownout.sp) holds the clock to the same terms.
 
 When pd is added, it holds st at vss and cuts the stack with one series pfet, and the
