@@ -47,8 +47,30 @@ Tried and not kept
   point would cost 16 us against 19 us for its own run, and at 4 us of settling the
   points read −0.057 to +0.035% off their own runs.
 
+CPU-seconds (user plus sys) of ``signoff sim signoff/katro.toml BENCH --corner C
+--samples 0`` with KLU and the one-run osc deck, 13:00 to 13:25 UTC, with three other
+simulations on the 8-core machine:
+
+============== ====== ================================================== =======
+Bench          Corner Runs                                               CPU-s
+============== ====== ================================================== =======
+osc            tt     codes 0, 32 and 63, code 32 with its second window 206
+osc, a sample  ss     code 32 with its second window                     72
+clean, sample  ff     code 32, 11.5 us                                   31
+startup        tt     45 us (before the stop at 28 us after 1.4 V)       98
+brownout       tt     levels 0 and 0.5 V                                 146
+trim           tt     codes 32, 19 and 20                                103
+drift          tt     the trim search and 8 points                       479
+jitter         tt     1 macro, 2 sweeps, 2 noise                         99
+model          tt     block decks, 1 macro, the model (before 10 ns      263
+                      slow passes: 164)
+dac            tt     65 operating points                                94
+bias           tt     start-up transient and supply sweep                40
+============== ====== ================================================== =======
+
+The clean-clone run of ef77f12 took 137.7 CPU-minutes on 8 cores with nothing else
+running (README, Use).
+
 The figures are from runs of the macro deck of benches/macro.py on the extracted core
 with the schematic bias and DAC, and from ``signoff sim`` of the benches named, at
-tt unless named, on 2026-12-26 between 12:20 and 13:45 UTC. The CPU of each bench at
-one corner (user plus sys, with other runs on the machine) and of the whole CI run
-are in the README.
+tt unless named, on 2026-12-26 between 12:20 and 13:45 UTC.
