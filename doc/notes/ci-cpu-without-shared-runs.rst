@@ -54,7 +54,7 @@ simulations on the 8-core machine:
 ============== ====== ================================================== =======
 Bench          Corner Runs                                               CPU-s
 ============== ====== ================================================== =======
-osc            tt     codes 0, 32 and 63, code 32 with its second window 206
+osc            tt     codes 0, 32 and 63, 0 and 32 with a second window 206
 osc, a sample  ss     code 32 with its second window                     72
 clean, sample  ff     code 32, 11.5 us                                   31
 startup        tt     45 us (before the stop at 28 us after 1.4 V)       98
