@@ -48,25 +48,25 @@ Tried and not kept
   points read −0.057 to +0.035% off their own runs.
 
 CPU-seconds (user plus sys) of ``signoff sim signoff/katro.toml BENCH --corner C
---samples 0`` with KLU and the one-run osc deck, 13:00 to 13:25 UTC, with three other
+--samples 0`` with KLU and the one-run osc deck, 13:07 to 13:27 UTC, with three other
 simulations on the 8-core machine:
 
-============== ====== ================================================== =======
-Bench          Corner Runs                                               CPU-s
-============== ====== ================================================== =======
-osc            tt     codes 0, 32 and 63, 0 and 32 with a second window 206
-osc, a sample  ss     code 32 with its second window                     72
-clean, sample  ff     code 32, 11.5 us                                   31
-startup        tt     45 us (before the stop at 28 us after 1.4 V)       98
-brownout       tt     levels 0 and 0.5 V                                 146
-trim           tt     codes 32, 19 and 20                                103
-drift          tt     the trim search and 8 points                       479
-jitter         tt     1 macro, 2 sweeps, 2 noise                         99
-model          tt     block decks, 1 macro, the model (before 10 ns      263
-                      slow passes: 164)
-dac            tt     65 operating points                                94
-bias           tt     start-up transient and supply sweep                40
-============== ====== ================================================== =======
+============= ====== ================================================= =====
+Bench         Corner Runs                                              CPU-s
+============= ====== ================================================= =====
+osc           tt     codes 0, 32 and 63, 0 and 32 with a second window 206
+osc, a sample ss     code 32 with its second window                    72
+clean, sample ff     code 32, 11.5 us                                  31
+startup       tt     45 us, before the stop at 28 us after 1.4 V       98
+brownout      tt     levels 0 and 0.5 V                                146
+trim          tt     codes 32, 19 and 20                               103
+drift         tt     the trim search and 8 points                      479
+jitter        tt     1 macro, 2 sweeps, 2 noise                        99
+model         tt     block decks, 1 macro, the model; 164 with the     263
+                     slow passes at 10 ns
+dac           tt     65 operating points                               94
+bias          tt     start-up transient and supply sweep               40
+============= ====== ================================================= =====
 
 The clean-clone run of ef77f12 took 137.7 CPU-minutes on 8 cores with nothing else
 running (README, Use).
