@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from crossings import table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/brownout_sweep.toml"
 OUTPUT = ROOT / "doc" / "brownout_sweep.rst"
@@ -193,14 +195,6 @@ def schematics(output):
     """The cells that signoff sim took from their schematics, or None when it did not say."""
     match = SCHEMATICS.search(output)
     return None if match is None else sorted(name.strip() for name in match.group(1).split(","))
-
-
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(f"{str(cell):<{width}}" for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
 
 
 def settle(found):
