@@ -8,6 +8,7 @@ extracted core where signoff gives it.
 import json
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -517,6 +518,52 @@ pre_osdi {osdi}
 """
 
 
+# the model from its DC operating point: the supply and the trim pins stand at their
+# values from t = 0 and the transient has no uic, as in a top level that places the
+# model and runs a transient unless told otherwise. Its rising clock edges are counted
+# up to the measurement window, DC_START_RISES at the least, and the window gives its
+# frequency as in the run from the supply ramp.
+DC_START_FILE = "dc_start.txt"
+
+
+def dc_start_deck(vdd, temp, card, osdi, code=CODE, step=0.5e-9):
+    trim = "\n".join(f"vt{bit} trim{bit} 0 {vdd * value:g}" for bit, value in enumerate(macro.trim_bits(code)))
+    return f"""katro model bench, the verilog-a model from its dc operating point
+{card}
+.option method=gear
+.temp {temp:g}
+vsupply vdd 0 {vdd:g}
+vground vss 0 0
+{trim}
+nkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk {MODEL_NAME}
+cload clk vss {macro.LOAD_FF:g}f
+
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+tran {step:g} {MODEL_STOP:g} 0 {step:g}
+wrdata {DC_START_FILE} v(clk)
+.endc
+.end
+"""
+
+
+def dc_start_clock(path, vdd, window=MODEL_WINDOW, periods=4):
+    """Rising clock edges before the window, and the frequency over its first periods (None without them)."""
+    data = waveform.load(path, stop=MODEL_STOP)
+    rises = period.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    later = rises[rises > window]
+    frequency = periods / float(later[periods] - later[0]) if later.size > periods else None
+    return int(np.count_nonzero(rises <= window)), frequency
+
+
+def model_dc_start(folder, vdd, temp, parameters, osdi):
+    card = fit.model_card(MODEL_NAME, parameters)
+    macro.simulate(dc_start_deck(vdd, temp, card, osdi), folder, "dc_start")
+    return dc_start_clock(Path(folder) / DC_START_FILE, vdd)
+
+
 def compile_model(folder):
     import subprocess
 
@@ -529,8 +576,8 @@ def compile_model(folder):
     return osdi
 
 
-def model_frequencies(folder, vdd, temp, parameters, codes):
-    osdi = compile_model(folder)
+def model_frequencies(folder, vdd, temp, parameters, codes, osdi=None):
+    osdi = osdi or compile_model(folder)
     card = fit.model_card(MODEL_NAME, parameters)
     found = run(model_deck(vdd, temp, card, osdi, codes), folder, "model")
     try:
@@ -620,8 +667,11 @@ def measure(folder, vdd, temp, header, netlist):
     figures["delay"] = {name: timing[name] for name in ("td_top", "td_bottom")}
 
     parameters = fit.parameters(figures)
-    frequencies = model_frequencies(folder / "model", vdd, temp, parameters, (0, CODE, law.LAST_CODE))
-    return parameters, figures, frequencies, f_transistor
+    osdi = compile_model(folder / "model")
+    frequencies, dc_start = side_by_side(
+        lambda: model_frequencies(folder / "model", vdd, temp, parameters, (0, CODE, law.LAST_CODE), osdi),
+        lambda: model_dc_start(folder / "dc_start", vdd, temp, parameters, osdi))
+    return parameters, figures, frequencies, dc_start, f_transistor
 
 
 def bench():
@@ -629,16 +679,28 @@ def bench():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    parameters, figures, frequencies, f_transistor = measure(folder, vdd, temp, header, netlist)
+    parameters, figures, frequencies, (dc_rises, f_dc), f_transistor = measure(folder, vdd, temp, header, netlist)
     (folder / PARAMETERS_FILE).write_text(json.dumps({"vdd": vdd, "temp": temp, "parameters": parameters}, indent=1))
 
     def figure(name, value):
         print(f"{name} = {value:.6g}")
 
     f_model = frequencies[CODE]
+    error_ramp = abs(f_model / f_transistor - 1) * 100
     figure("f_model_mhz", f_model / 1e6)
     figure("f_transistor_mhz", f_transistor / 1e6)
-    figure("error_pct", abs(f_model / f_transistor - 1) * 100)
+    figure("error_ramp_pct", error_ramp)
+    figure("dc_start_rises", dc_rises)
+    if f_dc is None:
+        # without a clock from the operating point there is no agreement to judge, so
+        # error_pct is left out and its row reads as not measured
+        print(f"the model from its dc operating point gave no clock in its window from {MODEL_WINDOW * 1e6:g} us",
+              file=sys.stderr)
+    else:
+        error_dc = abs(f_dc / f_transistor - 1) * 100
+        figure("f_model_dc_mhz", f_dc / 1e6)
+        figure("error_dc_pct", error_dc)
+        figure("error_pct", max(error_ramp, error_dc))
     figure("code_1mhz", code_for(frequencies))
     figure("f_model_code0_mhz", frequencies[0] / 1e6)
     figure("f_model_code63_mhz", frequencies[law.LAST_CODE] / 1e6)

@@ -138,3 +138,30 @@ def test_compiled_model_follows_its_equations(tmp_path):
     parameters = fit.parameters(bench_figures())
     frequencies = model_bench.model_frequencies(tmp_path, 1.8, 27, parameters, (32,))
     assert frequencies[32] * fit.period(parameters) == pytest.approx(1.0, abs=0.003)
+
+
+def test_dc_start_counts_edges_before_the_window_and_times_the_window(tmp_path):
+    from conftest import square, write_wrdata
+
+    time, clk = square(0.9e-6, 0.5, stop=model_bench.MODEL_STOP, start=0.35e-6)
+    path = write_wrdata(tmp_path / model_bench.DC_START_FILE, time, **{"v(clk)": clk})
+    rises, frequency = model_bench.dc_start_clock(path, 1.8)
+    # rises at 0.35 us and every 0.9 us after it, up to 12 us
+    assert rises == 13
+    assert frequency == pytest.approx(1 / 0.9e-6, rel=1e-3)
+
+
+def test_dc_start_without_a_clock_gives_no_frequency(tmp_path):
+    from conftest import write_wrdata
+
+    time = [index * 1e-8 for index in range(int(model_bench.MODEL_STOP / 1e-8) + 1)]
+    path = write_wrdata(tmp_path / model_bench.DC_START_FILE, time, **{"v(clk)": [1.8] * len(time)})
+    assert model_bench.dc_start_clock(path, 1.8) == (0, None)
+
+
+def test_dc_start_deck_has_no_supply_ramp_and_no_uic():
+    deck = model_bench.dc_start_deck(1.4, 0, ".model katro_fitted katro", "katro.osdi")
+    assert "vsupply vdd 0 1.4\n" in deck
+    assert "pwl" not in deck and "uic" not in deck
+    # code 32: trim5 high, the rest low
+    assert "vt5 trim5 0 1.4\n" in deck and "vt0 trim0 0 0\n" in deck
