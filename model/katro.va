@@ -14,6 +14,9 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
     parameter real ichg_code = 9.6e-9 from [0:inf);
     parameter real idis_zero = 0.62e-6 from (0:inf);
     parameter real idis_code = 9.6e-9 from [0:inf);
+    // the ramp's current sources lose their current as a weak-inversion drain does, over
+    // about one thermal voltage of room left to their rail
+    parameter real vcomp = 0.025 from (0:inf);
 
     // v-to-i
     parameter real r = 470e3 from (0:inf);
@@ -40,7 +43,7 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
     parameter real rout = 1e3 from (0:inf);
     parameter real gleak = 1e-12 from (0:inf);
 
-    real code, on, ichg, idis, x, steer, iramp, lag, veff, ixn, ix, threshold, target, tau;
+    real code, on, ichg, idis, x, steer, room_top, room_bottom, iramp, lag, veff, ixn, ix, threshold, target, tau;
 
     analog begin
         // static trim pins, each read at half the supply
@@ -60,8 +63,18 @@ module katro(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, clk);
         x = V(state, vss);
         steer = tanh(sharpness * x) / tanh(sharpness);
 
-        // ramp
-        iramp = (ichg * (1 + steer) - idis * (1 - steer)) / 2;
+        // ramp: each current source scales by 1 - exp(-room/vcomp), with room the
+        // voltage that vcap leaves it to its rail, as a weak-inversion drain does, and
+        // past the rail it reverses, on the line that continues that law's slope, so
+        // that the pull back into the supply grows with the distance and stays finite.
+        // vcap therefore stays within vss to vdd, and so does the operating point. vcap
+        // swings 0.4 V or more from either rail at the corners, where both factors are
+        // 1 within 1e-6.
+        room_top = V(vdd, vss) - V(vcap, vss);
+        room_top = room_top > 0 ? 1 - exp(-room_top / vcomp) : room_top / vcomp;
+        room_bottom = V(vcap, vss);
+        room_bottom = room_bottom > 0 ? 1 - exp(-room_bottom / vcomp) : room_bottom / vcomp;
+        iramp = (ichg * room_top * (1 + steer) - idis * room_bottom * (1 - steer)) / 2;
         I(vcap, vss) <+ c * ddt(V(vcap, vss)) + gleak * V(vcap, vss) - iramp;
 
         // v-to-i: xn in weak inversion with r and the sink on its source. ix lags

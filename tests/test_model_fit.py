@@ -165,3 +165,54 @@ def test_dc_start_deck_has_no_supply_ramp_and_no_uic():
     assert "pwl" not in deck and "uic" not in deck
     # code 32: trim5 high, the rest low
     assert "vt5 trim5 0 1.4\n" in deck and "vt0 trim0 0 0\n" in deck
+
+
+# the tt column of the model records (Records on the fitted model, Fitted parameters)
+RECORDED_TT = {
+    "c": 1.208e-12, "ichg_zero": 0.6196e-6, "ichg_code": 9.527e-9, "idis_zero": 0.6196e-6,
+    "idis_code": 9.527e-9, "r": 438.2e3, "isink": 0.5882e-6, "v0": 0.4776, "nut": 47.5e-3,
+    "ifold": 1.853e-6, "ilow": 0.3119e-6, "ihigh": 0.9323e-6, "lag_top": 20.96e-9,
+    "lag_bottom": 34.81e-9, "tau_top": 4.35e-9, "tau_bottom": 1.406e-9, "sharpness": 5.0,
+    "iref": 1e-6,
+}
+
+
+def dc_start(tmp_path, vdd, parameters):
+    assert shutil.which("openvaf"), "openvaf is needed to compile the model"
+    assert shutil.which("ngspice"), "ngspice is needed to run the model"
+    osdi = model_bench.compile_model(tmp_path / "osdi")
+    return model_bench.model_dc_start(tmp_path / "dc", vdd, 27, parameters, osdi)
+
+
+@pytest.mark.parametrize("vdd", [1.4, 1.8, 1.98])
+def test_recorded_model_gives_its_clock_from_its_operating_point(tmp_path, vdd):
+    rises, frequency = dc_start(tmp_path, vdd, RECORDED_TT)
+    assert rises >= 8
+    assert frequency * fit.period(RECORDED_TT) == pytest.approx(1.0, abs=0.003)
+
+
+@pytest.mark.parametrize("vdd", [
+    1.4, 1.8,
+    pytest.param(1.98, marks=pytest.mark.xfail(
+        strict=True, raises=model_bench.macro.SimulationError,
+        reason="listed miss model_solver_stall: with these made-up trigger time constants of 37 and 42 ns "
+               "ngspice's step falls to 6e-22 s at 1.54 us, as the trigger starts to switch")),
+])
+def test_synthetic_model_gives_its_clock_from_its_operating_point(tmp_path, vdd):
+    parameters = fit.parameters(bench_figures())
+    rises, frequency = dc_start(tmp_path, vdd, parameters)
+    assert rises >= 8
+    assert frequency * fit.period(parameters) == pytest.approx(1.0, abs=0.003)
+
+
+def test_operating_point_of_the_compiled_model_lies_within_the_supply(tmp_path):
+    assert shutil.which("openvaf"), "openvaf is needed to compile the model"
+    assert shutil.which("ngspice"), "ngspice is needed to run the model"
+    parameters = fit.parameters(bench_figures())
+    osdi = model_bench.compile_model(tmp_path / "osdi")
+    card = fit.model_card(model_bench.MODEL_NAME, parameters)
+    deck = model_bench.dc_start_deck(1.8, 27, card, osdi)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    deck = deck.replace(tran, "op\nlet vcap = v(nkatro#vcap)\necho \"vcap = $&vcap\"")
+    vcap = model_bench.run(deck, tmp_path / "op", "op")["vcap"]
+    assert 0 < vcap < 1.8

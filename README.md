@@ -61,7 +61,7 @@ The core is drawn in Magic by one Tcl script, layout/katro_core.tcl, which place
 
 ### Model
 
-model/katro.va is the macro's Verilog-A view for OpenVAF, with the ports of katro. It follows the period's equations and uses no event. vcap integrates ±I_chg(code) on C, xn is an exponential law, I_xn = 1 uA·exp((V_eff − V_src − V_0)/(n·Ut)), with R and the fixed sink on its source, and ix is I_fold − I_xn. V_eff is vcap less the ramp's slope times the lag of ix at the present edge. The trigger is a state x that relaxes towards tanh((ix − I_th(x))/1 nA) with a time constant of its own for each edge, where the threshold I_th(x) moves from I_low to I_high as x falls, so the state regenerates. The ramp's current and clk follow tanh(5x).
+model/katro.va is the macro's Verilog-A view for OpenVAF, with the ports of katro. It follows the period's equations and uses no event. vcap integrates ±I_chg(code) on C, xn is an exponential law, I_xn = 1 uA·exp((V_eff − V_src − V_0)/(n·Ut)), with R and the fixed sink on its source, and ix is I_fold − I_xn. V_eff is vcap less the ramp's slope times the lag of ix at the present edge. The trigger is a state x that relaxes towards tanh((ix − I_th(x))/0.1 nA) with a time constant of its own for each edge, where the threshold I_th(x) moves from I_low to I_high as x falls, so the state regenerates. The ramp's current and clk follow tanh(5x). Each of the ramp's current sources scales by 1 − exp(−room/25 mV), with room the voltage left to its rail, and reverses past the rail, so vcap stays within the supply, at the operating point too. The model's only operating point is the trigger's unstable middle state, on which ngspice's Newton iteration, gmin stepping and source stepping fail with warnings. Its transient operating point then gives a point within the supply, and a transient from it oscillates (the note Model gave no clock from its operating point).
 
 The model bench (`model`, benches/model.py) fits every parameter at the corner from block benches of the schematics with the extracted loads, fed by the bias and the DAC at code 32:
 
@@ -73,7 +73,7 @@ The model bench (`model`, benches/model.py) fits every parameter at the corner f
 | V-to-I into the trigger, vcap in slow passes through each threshold | I_low and I_high, and vcap and the source voltage at each, which give R, the sink, V_0 and n·Ut |
 | V-to-I into the trigger, with the ramp on ideal sources of its currents | the lag of ix and the trigger's delay at each edge, at the loop's own slopes |
 
-The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63, runs the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the two frequencies and their difference (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row at every corner, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt and 300 at each of ss and ff, of which 992, 277 and 197 land within 1% (08:37 to 08:51 on 2026-12-26, listed in signoff/pending; at ff 97 parts end at an end code).
+The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 from a supply ramp, and at code 32 from its DC operating point with the supply up from t = 0, whose rising clock edges in its first 12 us it counts (model_dc_start, the project's own row, at least 8). It runs the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the frequencies and the larger of the model's two differences from the transistors (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row at every corner, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt and 300 at each of ss and ff, of which 992, 277 and 197 land within 1% (08:37 to 08:51 on 2026-12-26, listed in signoff/pending; at ff 97 parts end at an end code).
 
 Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
