@@ -97,7 +97,7 @@ Every figure below comes from the whole `signoff run signoff/katro.toml` that .c
 | Frequency after trim, tt, 1.8 V, 27 C | 0.99 to 1.01 MHz | 1.0051 MHz at code 20 | met |
 | Frequency after trim, every corner, 1.8 V, 27 C | 0.99 to 1.01 MHz | 0.9937 MHz (ff, code 1) to 1.0051 MHz (tt, code 20); 1.0009 MHz at ss, code 40 | met |
 | Error at mid code before trim | reported | −7.0% (ss) to +42.1% (ff), +13.6% at tt | reported |
-| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.15% (tt), 3.16% (ss), 4.47% (ff, 1.98 V, 70 C) | open |
+| Drift over 1.4 to 1.98 V and 0 to 70 C after trim | at most 4% | 3.15% (tt, code 20), 3.16% (ss), 4.47% (ff, 1.98 V, 70 C). The drift row misses at ff, and at tt too where the trim keeps code 19, the neighbour below 1 MHz | open |
 | Supply pushing after trim | stretch, 0.5 %/V | 1.45 to 2.81 %/V | missed (stretch) |
 | Every mismatch sample oscillates, ss, 30 samples | all | 30 of 30 | met |
 | Trim margin at mid code, ss, 30 samples | at least 4 codes | 5.29 to 31.1 codes | met |
@@ -123,7 +123,7 @@ The project's own rows in the same run:
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
 
-The four planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup (the bias does not start, so the start time reads the run's end, 20 to 22.9 us), the gate of the start-up stack's top device on vdd fails brownout (5 of 6 points over 20 us, 28.0 us at ff from 0 V, where the clock does not come back), I_o typed as 48 units in the DAC fails model_trim_code at ff (−12.5 codes), and R's segments drawn 9.8 um long in the layout script fail trim_typical on the extracted core (1.2475 MHz). The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.64% at tt, 3.24% at ss and 3.86% at ff. At ff the trim leaves code 1 running 0.63% slow, and the drift row misses there. The frequency falls by about 4% from 0 to 70 C at every corner, which is a later step of the design.
+The four planted faults each fail their row in the same run, as they must: the bias start-up injector on a mistyped net fails bias_startup (the bias does not start, so the start time reads the run's end, 20 to 22.9 us), the gate of the start-up stack's top device on vdd fails brownout (5 of 6 points over 20 us, 28.0 us at ff from 0 V, where the clock does not come back), I_o typed as 48 units in the DAC fails model_trim_code at ff (−12.5 codes), and R's segments drawn 9.8 um long in the layout script fail trim_typical on the extracted core (1.2475 MHz). The installed LVS also reports the shortened resistor, since it compares the length of the merged series resistor. The drift bench also prints the largest error from the trimmed frequency itself, which leaves out the trim residual: 3.64% at tt, 3.24% at ss and 3.86% at ff. At ff the trim leaves code 1 running 0.63% slow, and the drift row misses there. The drift figures are of the corners without mismatch. Trimmed mismatch samples at tt were seen to drift beyond 4%. Slow transistors run faster than fast ones at equal R and C, so a part with slow transistors and low R and C runs faster than the ff corner, and no code brings it within 1.000 MHz ±1%. The frequency falls by about 4% from 0 to 70 C at every corner, which is a later step of the design.
 
 The bias restarts after a dip of the supply to any level, because its start-up injector stays on while a static pull-up, which needs no bias, outruns a copy of the core's current (the note Bias stayed off after a supply dip). The brown-out bench dips the running macro's supply and measures the clock from the supply passing 1.4 V on its return, in the start-up row's terms. `make brownout-sweep` runs it for dips to every level from 0 to 1.3 V, held 2 us and 1 ms, at tt, ss and ff, into doc/brownout_sweep.rst. In its record (14:49 to 15:15 UTC on 2026-12-26) every level restarts within 11.7 us after a 2 us dwell (ss, 0.7 V) and within 5.8 us after a 1 ms dwell. The 1 ms dwell was run at levels up to 0.9 V only: from 1.0 V the clock runs through the dip, and a millisecond of it costs about 25 CPU-minutes a run, so those twelve runs stand in signoff/pending.
 
