@@ -498,18 +498,7 @@ let f = 4/(last - first)
 echo "f_code{code} = $&f"
 destroy all""" for code in codes)
     trim = "\n".join(f"vt{bit} trim{bit} 0 0" for bit in range(6))
-    # gear integration, since the trapezoidal rule stalls on the trigger's state for
-    # some parts with lags of 30 ns and more
-    return f"""katro model bench, the verilog-a model
-{card}
-.option method=gear
-.temp {temp:g}
-vsupply vdd 0 pwl 0 0 {macro.RAMP_US:g}u {vdd:g}
-vground vss 0 0
-{trim}
-nkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk {MODEL_NAME}
-cload clk vss {macro.LOAD_FF:g}f
-
+    return model_top("the verilog-a model", card, temp, f"pwl 0 0 {macro.RAMP_US:g}u {vdd:g}", trim) + f"""
 .control
 pre_osdi {osdi}
 {sweep}
@@ -518,26 +507,36 @@ pre_osdi {osdi}
 """
 
 
+def model_top(title, card, temp, supply, trim):
+    """The compiled model with its trim pins and clock load, the supply's source given as supply.
+
+    vss is tied to ground through a 0 V source. Gear integration, since the
+    trapezoidal rule stalls on the trigger's state for some parts with lags of 30 ns
+    and more.
+    """
+    return f"""katro model bench, {title}
+{card}
+.option method=gear
+.temp {temp:g}
+vsupply vdd 0 {supply}
+vground vss 0 0
+{trim}
+nkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk {MODEL_NAME}
+cload clk vss {macro.LOAD_FF:g}f
+"""
+
+
 # the model from its DC operating point: the supply and the trim pins stand at their
 # values from t = 0 and the transient has no uic, as in a top level that places the
 # model and runs a transient unless told otherwise. Its rising clock edges are counted
-# up to the measurement window, DC_START_RISES at the least, and the window gives its
+# up to the measurement window (the row model_dc_start), and the window gives its
 # frequency as in the run from the supply ramp.
 DC_START_FILE = "dc_start.txt"
 
 
 def dc_start_deck(vdd, temp, card, osdi, code=CODE, step=0.5e-9):
     trim = "\n".join(f"vt{bit} trim{bit} 0 {vdd * value:g}" for bit, value in enumerate(macro.trim_bits(code)))
-    return f"""katro model bench, the verilog-a model from its dc operating point
-{card}
-.option method=gear
-.temp {temp:g}
-vsupply vdd 0 {vdd:g}
-vground vss 0 0
-{trim}
-nkatro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk {MODEL_NAME}
-cload clk vss {macro.LOAD_FF:g}f
-
+    return model_top("the verilog-a model from its dc operating point", card, temp, f"{vdd:g}", trim) + f"""
 .control
 pre_osdi {osdi}
 set wr_singlescale
