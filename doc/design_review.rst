@@ -294,7 +294,7 @@ Review of the trigger as landed
 
 After the trigger took up and clk from ga, the netlists, the notes and the clean-clone
 run were read once more, and the whole macro was run through a supply dip beside that
-read. The case below is that run, a schematic run of the whole macro at tt and code 20.
+read. W6 is that run, a schematic run of the whole macro at tt and code 20.
 The findings on the trigger's matching and delay (W1 to W5) belong to the next step and
 are not listed here. The status column gives the clean-clone .ci/run of commit fa5f73c
 (2026-12-26, 14:12 to 14:39 UTC).
@@ -325,3 +325,10 @@ are not listed here. The status column gives the clean-clone .ci/run of commit f
        the record of ``make brownout-sweep``
      - met: 4.20 to 5.81 us at levels 0 and 0.5 V; the fault reads up to 28.0 us (run
        of fa5f73c)
+   * - W7
+     - Started from its DC operating point, the model gives no clock: its unlimited
+       ramp sets vcap at −0.92 MV.
+     - breaks model use
+     - The ramp's sources lose their current at the rails.
+     - model_dc_start
+     - met: 11 to 16 edges (run a0d0310)

@@ -73,7 +73,7 @@ The model bench (`model`, benches/model.py) fits every parameter at the corner f
 | V-to-I into the trigger, vcap in slow passes through each threshold | I_low and I_high, and vcap and the source voltage at each, which give R, the sink, V_0 and n·Ut |
 | V-to-I into the trigger, with the ramp on ideal sources of its currents | the lag of ix and the trigger's delay at each edge, at the loop's own slopes |
 
-The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 from a supply ramp, and at code 32 from its DC operating point with the supply up from t = 0, whose rising clock edges in its first 12 us it counts (model_dc_start, the project's own row, at least 8). It runs the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the frequencies and the larger of the model's two differences from the transistors (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row at every corner, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt and 300 at each of ss and ff, of which 992, 277 and 197 land within 1% (08:37 to 08:51 on 2026-12-26, listed in signoff/pending; at ff 97 parts end at an end code).
+The slow passes read ix and vcap 100 ns before up switches, since up now switches only after the pair, whose kick moves ix. The fit (model/fit.py) puts the model's window exactly where the slow passes found it. The bench then runs the compiled model at codes 0, 32 and 63 from a supply ramp, and at code 32 from its DC operating point with the supply up from t = 0, whose rising clock edges in its first 12 us it counts (model_dc_start, the project's own row, at least 8). It runs the whole macro at code 32 through signoff's netlist, with the extracted core, and prints the frequencies and the larger of the model's two differences from the transistors (model_agreement), and the code at which the model reaches 1.000 MHz (model_trim_code, the project's own row at every corner, which the I_o count fault fails at ff). `make model` compiles the model into build/model/, and `make model-records` writes the model's records into doc/model_records.rst: frequency against every code at the three corners (doc/plots/codes.png), and the production trim over 1000 model parts at tt and 300 at each of ss and ff, of which 993, 277 and 188 land within 1% (01:57 to 02:05 UTC on 2026-12-27, with the spreads of the ss mismatch samples of the clean-clone run of a0d0310, listed in signoff/pending; at ff 94 parts end at an end code).
 
 Design failures met on the way are described in doc/notes/, and the review of the plan in doc/design_review.rst.
 
@@ -90,7 +90,7 @@ The top subcircuit is `katro vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk` in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit fa5f73c, from 14:12 to 14:39 UTC on 2026-12-26, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
+Every figure below comes from the whole `signoff run signoff/katro.toml` that .ci/run made on a clean clone of commit a0d0310, from 01:25 to 01:56 UTC on 2026-12-27, with the drawn core extracted (Magic, capacitance only) and the bias and the DAC as schematics, since they are not drawn. signoff's own table calls such a row "on the schematic" for that reason. The corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, res and cap high) and ff (1.98 V, 70 C, res and cap low). Rows marked open stand in signoff/pending with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -107,7 +107,7 @@ Every figure below comes from the whole `signoff run signoff/katro.toml` that .c
 | Bias start-up with the DAC as load | at most 5 us | 3.03 to 4.49 us | met |
 | Bias loop return ratio | at most 0.8 | 0.32 to 0.34 | met |
 | Period jitter, estimated from .noise | stretch, 0.1% | 0.46 to 0.48% rms | missed (stretch) |
-| Model against transistors at code 32 | at most 2% | 1.52% (tt), 1.31% (ss), 1.27% (ff); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
+| Model against transistors at code 32, the larger error of the model's runs from a supply ramp and from its DC operating point | at most 2% | 1.58% (tt, ramp), 1.36% (ss, DC), 1.27% (ff, DC); model fitted to the schematic blocks with the extracted loads, against the extracted core | met |
 | Core area | reported | 11,674 um² | reported |
 
 The project's own rows in the same run:
@@ -118,7 +118,8 @@ The project's own rows in the same run:
 | Every ff mismatch sample gives one clean clock edge per ramp cycle at code 32, 30 samples | all | 30 of 30 | met |
 | Hysteresis of the trigger against I_o over I_o of 0.56 to 0.72 uA and I_I 25% under and over nominal, tt | within 1% | 0.62% | met |
 | Schmitt trigger delay per edge, nine drift points (block bench with the extracted wire loads) | at most 25 ns | 29.7 to 41.0 ns | open |
-| Code at which the model reaches 1.000 MHz at the corner's supply and temperature | 0 to 63 | 20.2 (tt), 43.8 (ss), 3.70 (ff) | met |
+| Code at which the model reaches 1.000 MHz at the corner's supply and temperature | 0 to 63 | 20.2 (tt), 43.8 (ss), 3.68 (ff) | met |
+| Rising clock edges of the model at code 32 in the 12 us from its DC operating point, with the supply at the corner's value from t = 0 | at least 8 | 13 (tt), 11 (ss), 16 (ff) | met |
 | Largest DAC step | at most 2% | 1.55% | met |
 | Bias current | 0.2 to 0.45 uA | 0.246 to 0.352 uA | met |
 | Bias current change from 1.4 to 1.98 V | within ±0.5% | 0.27 to 0.36% | met |
