@@ -167,7 +167,7 @@ def test_dc_start_deck_has_no_supply_ramp_and_no_uic():
     assert "vt5 trim5 0 1.4\n" in deck and "vt0 trim0 0 0\n" in deck
 
 
-# the tt column of the model records (Records on the fitted model, Fitted parameters)
+# the tt column of Records on the fitted model, Fitted parameters, as written on 2026-12-26
 RECORDED_TT = {
     "c": 1.208e-12, "ichg_zero": 0.6196e-6, "ichg_code": 9.527e-9, "idis_zero": 0.6196e-6,
     "idis_code": 9.527e-9, "r": 438.2e3, "isink": 0.5882e-6, "v0": 0.4776, "nut": 47.5e-3,
@@ -177,11 +177,14 @@ RECORDED_TT = {
 }
 
 
-def dc_start(tmp_path, vdd, parameters):
+def compiled(tmp_path):
     assert shutil.which("openvaf"), "openvaf is needed to compile the model"
     assert shutil.which("ngspice"), "ngspice is needed to run the model"
-    osdi = model_bench.compile_model(tmp_path / "osdi")
-    return model_bench.model_dc_start(tmp_path / "dc", vdd, 27, parameters, osdi)
+    return model_bench.compile_model(tmp_path / "osdi")
+
+
+def dc_start(tmp_path, vdd, parameters):
+    return model_bench.model_dc_start(tmp_path / "dc", vdd, 27, parameters, compiled(tmp_path))
 
 
 @pytest.mark.parametrize("vdd", [1.4, 1.8, 1.98])
@@ -206,12 +209,8 @@ def test_synthetic_model_gives_its_clock_from_its_operating_point(tmp_path, vdd)
 
 
 def test_operating_point_of_the_compiled_model_lies_within_the_supply(tmp_path):
-    assert shutil.which("openvaf"), "openvaf is needed to compile the model"
-    assert shutil.which("ngspice"), "ngspice is needed to run the model"
-    parameters = fit.parameters(bench_figures())
-    osdi = model_bench.compile_model(tmp_path / "osdi")
-    card = fit.model_card(model_bench.MODEL_NAME, parameters)
-    deck = model_bench.dc_start_deck(1.8, 27, card, osdi)
+    card = fit.model_card(model_bench.MODEL_NAME, fit.parameters(bench_figures()))
+    deck = model_bench.dc_start_deck(1.8, 27, card, compiled(tmp_path))
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     deck = deck.replace(tran, "op\nlet vcap = v(nkatro#vcap)\necho \"vcap = $&vcap\"")
     vcap = model_bench.run(deck, tmp_path / "op", "op")["vcap"]
