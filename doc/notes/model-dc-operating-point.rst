@@ -70,4 +70,5 @@ four of the 41 parts gave no clock. Neither was kept.
 The same check is missing where a top level ties vss straight to node 0, with no source
 between. At the tt records' parameters, code 32 and ngspice's default reltol of 1e-3, the
 model from the supply ramp then ran 0.6% slow (1.1117 against 1.1185 MHz through a 0 V
-source), and at reltol 1e-4 within 0.1% of its equations. This stands in signoff/pending.
+source), and at reltol 1e-4 within 0.1% of its equations (model runs by hand, 01:02 to
+01:03 UTC on 2026-12-27, not kept). This stands in signoff/pending.
