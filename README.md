@@ -166,7 +166,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots-transistor` | the same plots without the model's |
 | `make model-records` | the model bench at 1.8 V and 27 C at each corner, then the fitted model at every code and the production trim over a population of model parts, into doc/model_records.rst and build/model/codes.csv |
 
-`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run on a clean clone of commit ff5e9ee (02:12 to 02:36 UTC on 2026-12-27, `time bash .ci/run` with an empty HOME, nothing else running) took 23.5 minutes on this machine's 8 cores and 138.6 CPU-minutes (user 137.1 and sys 1.5 minutes), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores, with 8% to spare. It gave the same verdicts and row figures (values.csv identical) as the run on a0d0310 of the Results, which took 149.7 CPU-minutes with a stray simulation of this session's beside it. The same circuit before the restart (d8e65a1) took 199 CPU-minutes on the machine of its review and 115 on the machine that built it, so machines differ by a factor of 1.7, and this machine is of the slower kind. The whole-macro transients settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI). Every bench simulates every run that it reports, and no run is shared between benches or kept between runs. The whole-macro transients and the model's block decks solve with KLU, the osc bench measures code 63 in the same run after the trim pins switch, and the slow passes of the model bench take a largest step of 10 ns (the note CPU of a CI run without shared runs). The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
+`make model` runs in CI. The other targets from `make sensitivity` on are records and are not run by CI. The whole CI run on a clean clone of commit ff5e9ee (02:12 to 02:36 UTC on 2026-12-27, `time bash .ci/run` with an empty HOME, nothing else running) took 23.5 minutes on this machine's 8 cores and 138.6 CPU-minutes (user 137.1 and sys 1.5 minutes), within the 150 CPU-minutes that keep it inside its 120 minutes on a machine of 2 cores, with 8% to spare. A second clean-clone run, of commit 8fde996 in a folder beside ../shared (02:44 to 03:12 UTC, nothing else running), gave the same verdicts and figures but took 27.5 minutes and 155.1 CPU-minutes (user 153.2, sys 1.8), over the 150, so the budget has no margin on this machine and stands in signoff/pending. Both gave the same verdicts and row figures (values.csv identical) as the run on a0d0310 of the Results, which took 149.7 CPU-minutes with a stray simulation of this session's beside it. The same circuit before the restart (d8e65a1) took 199 CPU-minutes on the machine of its review and 115 on the machine that built it, so machines differ by a factor of 1.7, and this machine is of the slower kind. The whole-macro transients settle by 11 us and hold six periods at the slowest frequency that each kind of run can see, at a largest step of 10 ns (the note Length of the whole-macro transients in CI). Every bench simulates every run that it reports, and no run is shared between benches or kept between runs. The whole-macro transients and the model's block decks solve with KLU, the osc bench measures code 63 in the same run after the trim pins switch, and the slow passes of the model bench take a largest step of 10 ns (the note CPU of a CI run without shared runs). The command benches run their ngspice points side by side, one thread each, on at most as many cores as the machine has and never more than 8. KATRO_WORKERS lowers that limit on a shared machine.
 
 ## Trim on the tester
 
